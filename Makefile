@@ -1,0 +1,38 @@
+# =============================================================================
+# Makefile: AZUQ benches, loop, tests and sign-off
+# =============================================================================
+
+CONFIG  := signoff/azuq.toml
+C       ?= tt
+B       ?=
+PYTHON  ?= python3
+
+.PHONY: bench loop test signoff acquire model logic flow wireload datasheet
+
+# -----------------------------------------------------------------------------
+# Benches through signoff
+# -----------------------------------------------------------------------------
+
+bench:
+	@test -n "$(B)" || { echo "usage: make bench B=NAME C=CORNER"; exit 2; }
+	signoff sim $(CONFIG) $(B) --corner $(C)
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(C)
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# -----------------------------------------------------------------------------
+# Targets of later work
+# -----------------------------------------------------------------------------
+
+acquire model logic flow wireload datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+# =============================================================================
+# loop.py: closed-loop lock of the whole generator, logic co-simulated
+# =============================================================================
+"""Closed-loop testbench of AZUQ at one corner.
+
+Run by signoff as a command bench, or by hand with --behavioural to close the
+loop on the stand-ins of benches/behavioural.
+"""
+
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from azuq import deck, measure, ngspice  # noqa: E402
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+INPUT_HZ = 6.4e9
+INPUT_DUTY = 0.50
+UPDATE_CYCLES = 16
+RESET_RELEASE = 2e-9
+REF_HZ = 100e6
+PRESET_OFFSET = (3, 4)          # LSB from the lock code
+TRIM_MID = 8
+RANGE = 3                       # finest starve range; reaches the tt skew table
+STEP = 1e-12
+SEARCH_STOP = 2.5e-9            # chain run for one code, averaged over the last four periods
+AVERAGE_NODES = {"avg_x": "x", "avg_xb": "xb", "avg_i": "ph_i", "avg_q": "ph_q",
+                 "avg_ib": "ph_ib", "avg_qb": "ph_qb"}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# -----------------------------------------------------------------------------
+# Corner and cells
+# -----------------------------------------------------------------------------
+
+class Setup:
+    def __init__(self, behavioural):
+        self.behavioural = behavioural
+        if behavioural:
+            self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop_behavioural"))
+            self.vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+            self.corner = "behavioural"
+            self.header = (f".param vdd={self.vdd} rspread=1 cspread=1\n"
+                           f".include {ROOT / 'benches' / 'behavioural' / 'blocks.sp'}\n")
+        else:
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+                if name not in os.environ:
+                    sys.exit(f"loop: {name} is not set; run through signoff (make loop C=tt)")
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+            self.header = (f".include {os.environ['SIGNOFF_HEADER']}\n"
+                           f".include {os.environ['SIGNOFF_NETLIST']}\n")
+        self.header += f".include {ROOT / 'blocks' / 'azuq.sp'}\n"
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def code_sources(value, rng, trims=(TRIM_MID,) * 4, enables=0b1111, park=0, select=0, swap=0):
+    code = deck.signed_to_code(value)
+    parts = [deck.static_bits(deck.CODE_BITS, code),
+             deck.static_bits(deck.RANGE_BITS, rng)]
+    for name, trim in zip(deck.TRIM_NAMES, trims):
+        parts.append(deck.static_bits([f"{name}{bit}" for bit in range(4)], trim))
+    parts += [deck.static_bits(deck.ENABLE_BITS, enables),
+              deck.static_bits(["park"], park),
+              deck.static_bits(deck.SELECT_BITS, select),
+              deck.static_bits(["swap"], swap)]
+    return "\n".join(parts)
+
+
+# -----------------------------------------------------------------------------
+# Lock code: open-loop chain runs with static codes
+# -----------------------------------------------------------------------------
+
+def chain_run(setup, value):
+    """Detector reading at adjuster value s: XOR less XNOR, and every average.
+
+    The averages are .meas averages over the last four output periods, which
+    equal the settled output of the ideal RC averages.
+    """
+    period_out = 2.0 / INPUT_HZ
+    start = SEARCH_STOP - 4 * period_out
+    measures = [f"meas tran {name} avg v(xazuq.{node}) from={start:.6g} to={SEARCH_STOP:.6g}"
+                for name, node in AVERAGE_NODES.items()]
+    text = "\n".join([
+        f"AZUQ open-loop chain, s = {value}",
+        setup.header,
+        "vdd vdd 0 {vdd}",
+        deck.clock_source("clkin", INPUT_HZ, INPUT_DUTY),
+        deck.top_instance(),
+        code_sources(value, RANGE, enables=0, park=1),
+        deck.output_loads(),
+        ".options method=trap",
+        ".control",
+        f"tran {STEP:g} {SEARCH_STOP:g}",
+        *measures,
+        ".endc",
+        ".end",
+    ]) + "\n"
+    folder = setup.folder / "chain"
+    folder.mkdir(exist_ok=True)
+    path = folder / f"chain_{value:+d}.sp"
+    path.write_text(text)
+    run = ngspice.run(path, folder, measures=list(AVERAGE_NODES))
+    return {name: run.figures[name] for name in AVERAGE_NODES}
+
+
+def find_lock_code(setup):
+    """Bisect s for the sign change of XOR less XNOR, then interpolate.
+
+    s > 0 lengthens the I-to-Q spacing, so the XOR average grows with s.
+    """
+    readings = {}
+
+    def error(value):
+        if value not in readings:
+            readings[value] = chain_run(setup, value)
+        return readings[value]["avg_x"] - readings[value]["avg_xb"]
+
+    low, high = -63, 63
+    if error(low) > 0 or error(high) < 0:
+        raise RuntimeError(f"no lock code in -63..63 on range {RANGE}: "
+                           f"error {error(low):+.4f} V at -63, {error(high):+.4f} V at +63")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if error(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    fraction = -error(low) / (error(high) - error(low))
+    return low + fraction, readings
+
+
+def preset_value(lock):
+    near, far = PRESET_OFFSET
+    above = math.ceil(lock + near)
+    if above - lock <= far and above <= 63:
+        return above
+    below = math.floor(lock - near)
+    if lock - below <= far and below >= -63:
+        return below
+    raise RuntimeError(f"no preset 3 to 4 LSB from lock code {lock:.2f}")
+
+
+# -----------------------------------------------------------------------------
+# Controller model
+# -----------------------------------------------------------------------------
+
+def build_controller(setup, preset):
+    """Verilator model of the controller with the preset codes as reset values."""
+    folder = setup.folder / "cosim"
+    folder.mkdir(exist_ok=True)
+    sources = [str(ROOT / "benches" / "cosim" / "azuq_cosim.sv")]
+    sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    parameters = ["-GPRESET_VALID=1", f"-GRESET_CODE_S={preset}", f"-GRESET_RANGE={RANGE}"]
+    parameters += [f"-GRESET_TRIM_{phase}={TRIM_MID}" for phase in ("I", "Q", "IB", "QB")]
+    command = ["ngspice", "vlnggen", "--", "--top-module", "azuq_cosim", *parameters, *sources]
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    (folder / "vlnggen.log").write_text(result.stdout)
+    libraries = sorted(set(folder.glob("*.so")) | set(folder.glob(".so")))
+    if result.returncode != 0 or len(libraries) != 1:
+        raise RuntimeError(f"controller build failed, see {folder / 'vlnggen.log'}")
+    headers = folder / "_obj_dir"
+    order = deck.cosim_order((headers / "outputs.h").read_text(),
+                             (headers / "inputs.h").read_text())
+    return libraries[0], order
+
+
+# -----------------------------------------------------------------------------
+# Closed loop
+# -----------------------------------------------------------------------------
+
+SAVED = ["out_i", "out_q", "out_ib", "out_qb", "upd_clk", "cmp", "locked", "park",
+         "swap", "s0", "s1", "s2"] + deck.CODE_BITS
+
+
+def loop_deck(setup, library, order, readings, stop):
+    initial = " ".join(f"v(xazuq.{name})={value:.5f}" for name, value in readings.items())
+    period_ref = 1.0 / REF_HZ
+    return "\n".join([
+        "AZUQ closed loop",
+        setup.header,
+        "vdd vdd 0 {vdd}",
+        deck.clock_source("clkin", INPUT_HZ, INPUT_DUTY),
+        f"vref ref_clk 0 pulse(0 {{vdd}} {period_ref / 4:.6g} 20p 20p {period_ref / 2 - 20e-12:.6g} "
+        f"{period_ref:.6g})",
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 20e-12:.6g} {{vdd}})",
+        deck.top_instance(),
+        deck.cosim_bridge(library, order),
+        *[f"rhold_{name} {name} 0 1meg" for name in ("locked", "loss", "cal_done", "cal_fail",
+                                                    "fast_gear", "spare")],
+        deck.output_loads(),
+        f".ic {initial}",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(SAVED)}",
+        f"tran {STEP:g} {stop:.6g}",
+        f"wrdata loop.txt {' '.join(SAVED)}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def decode_value(waves, index, vdd):
+    bits = [int(waves[name][index] > vdd / 2) for name in deck.CODE_BITS]
+    magnitude = sum(bit << position for position, bit in enumerate(bits[:6]))
+    return magnitude if bits[6] else -magnitude
+
+
+def report(setup, waves, lock):
+    vdd = setup.vdd
+    time = waves["time"]
+    level = vdd / 2
+    updates = measure.crossings(time, waves["upd_clk"], level, "rise", hysteresis=0.05 * vdd)
+    rises = {pin: measure.crossings(time, waves[pin], level, "rise", hysteresis=0.05 * vdd)
+             for pin in ("out_i", "out_q", "out_ib", "out_qb")}
+    falls = {pin: measure.crossings(time, waves[pin], level, "fall", hysteresis=0.05 * vdd)
+             for pin in ("out_i", "out_q", "out_ib", "out_qb")}
+    if len(updates) < UPDATE_CYCLES + 1:
+        raise RuntimeError(f"{len(updates)} update edges, {UPDATE_CYCLES + 1} needed")
+
+    # per update cycle
+    print(f"{'update':>6} {'s':>4} {'lock':>4} {'error_ps':>9} {'worst_ps':>9} "
+          f"{'duty_i':>7} {'duty_q':>7} {'duty_ib':>7} {'duty_qb':>7}")
+    windows = list(zip(updates[:UPDATE_CYCLES], updates[1:UPDATE_CYCLES + 1]))
+    worst_last = []
+    for number, (start, stop) in enumerate(windows, start=1):
+        index = np.searchsorted(time, stop) - 1
+        value = decode_value(waves, index, vdd)
+        locked_now = int(waves["locked"][index] > level)
+        inside = {pin: edges[(edges >= start) & (edges < stop)] for pin, edges in rises.items()}
+        try:
+            result = measure.quadrature(inside["out_i"], inside["out_q"], inside["out_ib"],
+                                        inside["out_qb"])
+            duties = [measure.mean_duty(rises[pin][(rises[pin] >= start) & (rises[pin] < stop)],
+                                        falls[pin][(falls[pin] >= start) & (falls[pin] < stop)])
+                      for pin in ("out_i", "out_q", "out_ib", "out_qb")]
+            line = (f"{result.iq_error * 1e12:9.2f} {result.worst_error * 1e12:9.2f} "
+                    + " ".join(f"{100 * duty:7.2f}" for duty in duties))
+            if number > UPDATE_CYCLES - 4:
+                worst_last.append(result.worst_error)
+        except measure.WaveformError as error:
+            line = f"{'gated':>9} ({error})"
+            if number > UPDATE_CYCLES - 4:
+                raise RuntimeError(f"outputs not running in update cycle {number}: {error}")
+        print(f"{number:6d} {value:4d} {locked_now:4d} {line}")
+
+    # lock asserted inside the run and held to its end
+    lock_rises = measure.crossings(time, waves["locked"], level, "rise")
+    lock_falls = measure.crossings(time, waves["locked"], level, "fall")
+    end = updates[UPDATE_CYCLES]
+    locked = bool(len(lock_rises)) and lock_rises[0] <= end and not len(
+        lock_falls[lock_falls > lock_rises[0]]) and waves["locked"][-1] > level
+    print(f"lock code from the chain runs: s = {lock:.2f}")
+    if len(lock_rises):
+        cycle = int(np.searchsorted(updates, lock_rises[0]))
+        print(f"lock asserted in update cycle {cycle}")
+    print(f"locked = {int(locked)}")
+    print(f"residual_ps = {max(worst_last) * 1e12:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", action="store_true",
+                        help="use the stand-ins of benches/behavioural")
+    args = parser.parse_args()
+    setup = Setup(args.behavioural)
+
+    # lock code and preset
+    lock, readings = find_lock_code(setup)
+    preset = preset_value(lock)
+    chain_run_at_preset = readings.get(preset) or chain_run(setup, preset)
+    print(f"corner {setup.corner}: lock code {lock:.2f}, preset s = {preset} "
+          f"({preset - lock:+.2f} LSB), {len(readings)} chain runs, "
+          f"{cpu_seconds():.0f} CPU s so far")
+
+    # closed loop
+    library, order = build_controller(setup, preset)
+    stop = RESET_RELEASE + (UPDATE_CYCLES + 2.5) * 64 / INPUT_HZ
+    path = setup.folder / "loop.sp"
+    path.write_text(loop_deck(setup, library, order, chain_run_at_preset, stop))
+    run = ngspice.run(path, setup.folder, wrdata="loop.txt", stop_time=stop)
+    report(setup, run.waves, lock)
+    print(f"CPU {cpu_seconds():.0f} s in all")
+
+
+if __name__ == "__main__":
+    main()

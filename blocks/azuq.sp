@@ -1,0 +1,51 @@
+* =============================================================================
+* azuq.sp: AZUQ quadrature clock generator top level
+* =============================================================================
+* Connections only. Leaf blocks come from blocks/NAME.sp through the bench.
+
+.subckt azuq clkin out_i out_q out_ib out_qb upd_clk cmp
++ d0 d1 d2 d3 d4 d5 d6 r0 r1
++ ti0 ti1 ti2 ti3 tq0 tq1 tq2 tq3 tib0 tib1 tib2 tib3 tqb0 tqb1 tqb2 tqb3
++ en0 en1 en2 en3 park s0 s1 s2 swap vdd vss
+
+* bias
+xbias vbn vbp vdd vss bias
+
+* clock path
+xreceiver clkin rx vdd vss receiver
+xbalun rx bp bn vbn vdd vss balun
+xadjuster bp bn d0 d1 d2 d3 d4 d5 d6 r0 r1 ckp ckn vbn vbp vdd vss adjuster
+xdivider ckp ckn ip in qp qn vbp vdd vss divider
+
+* converters
+xconv_i ip in ti0 ti1 ti2 ti3 ph_i vdd vss converter
+xconv_q qp qn tq0 tq1 tq2 tq3 ph_q vdd vss converter
+xconv_ib in ip tib0 tib1 tib2 tib3 ph_ib vdd vss converter
+xconv_qb qn qp tqb0 tqb1 tqb2 tqb3 ph_qb vdd vss converter
+
+* output gates
+xgate_i ph_i en0 park out_i vdd vss gate
+xgate_q ph_q en1 park out_q vdd vss gate
+xgate_ib ph_ib en2 park out_ib vdd vss gate
+xgate_qb ph_qb en3 park out_qb vdd vss gate
+
+* update clock, with matching loads on the other phases
+xupdate ph_i upd_clk vdd vss update_divider
+xupdate_q ph_q upd_dummy_q vdd vss update_divider
+xupdate_ib ph_ib upd_dummy_ib vdd vss update_divider
+xupdate_qb ph_qb upd_dummy_qb vdd vss update_divider
+
+* error detector
+xxor ph_i ph_q x xb vdd vss xor
+xxor_dummy ph_ib ph_qb x_dummy xb_dummy vdd vss xor
+xavg_x x avg_x average tau=1.2n
+xavg_xb xb avg_xb average tau=1.2n
+xavg_i ph_i avg_i average tau=3n
+xavg_q ph_q avg_q average tau=3n
+xavg_ib ph_ib avg_ib average tau=3n
+xavg_qb ph_qb avg_qb average tau=3n
+xladder vmid vhi vlo vdd vss ladder
+xmux avg_x avg_xb avg_i avg_q avg_ib avg_qb vmid vhi vlo s0 s1 s2 swap cmp_p cmp_n vdd vss mux
+xcomparator upd_clk cmp_p cmp_n cmp vdd vss comparator
+
+.ends azuq

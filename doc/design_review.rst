@@ -1,0 +1,169 @@
+.. ============================================================================
+.. design_review.rst: review findings on the AZUQ plan and their cover
+.. ============================================================================
+
+1 Design review
+===============
+
+The plan was read before any circuit existed by reviewers with no part in
+it, who worked concrete cases through it at the worst corner. A second
+reading of the plan and the specification followed the first loop. Each
+finding below holds for the plan as it was written. The fix is what the
+design now carries, and the last column names the test or run that covers
+it, or says that none does yet.
+
+1.1 First reading
+-----------------
+
+The table lists the findings of the first reading, R1 to R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 3.2 GHz input with 45% or 55% duty, an adjuster that delays the
+       whole waveform leaves ckp and ckn both high for up to 22 ps, so both
+       latches are transparent and the divider loses count.
+     - serious
+     - The code moves only rising edges (starved pull-down, strong pull-up),
+       so the clock windows can gap but never overlap.
+     - ``window_gap`` bench at tt (least gap at the trimmed code for 45% and
+       55% duty). The chain range cases are not built yet.
+   * - R2
+     - At 6.4 GHz, 55% duty, ss, a complement code loads both starved nodes,
+       and beyond mid-scale the slowed node misses the rail in the short
+       phase, so more code gives less delay.
+     - serious
+     - Sign-magnitude code with the other side's bank empty, so every
+       starved ramp starts from the rail.
+     - ``adjuster_sweep`` bench at tt (reversals at 6.4 GHz). The chain
+       sweep at every corner is not built yet.
+   * - R3
+     - Slow transistors with low passives shrink the step to 0.4 of its fast
+       value, so one setting reaches only 10 ps of the 22.1 ps needed.
+     - serious
+     - Two-bit starve range (x1, x2, x4, x8) picked by a coarse search.
+     - ``adjuster`` bench prints reach and step per range. The crossing runs
+       are not run yet.
+   * - R4
+     - Trims that move both edges shift rising edges, so the four spacings
+       carry converter delay differences that no loop observes.
+     - serious
+     - Converter trims move only the falling edge, LSB 0.3%, Q trimmed
+       against I.
+     - ``converter`` bench prints the rising-edge shift over the trim span.
+       The mismatch quadrature bench is not built yet.
+   * - R5
+     - With upd_clk and ref_clk both at 100 MHz and phase-aligned, a
+       synchronised toggle reads at random and four equal samples park the
+       outputs with the input present.
+     - serious
+     - A synchronised 2-bit Gray count, so no more than two equal samples
+       follow each other while the clock runs.
+     - Logic test of phase-aligned clocks over swept offsets.
+   * - R6
+     - On return from loss, park is released while the frozen enables are
+       still high, so outputs restart before lock with a short pulse.
+     - serious
+     - Loss sets a sticky bit that forces the enables low at the gates, and
+       the update domain clears it by handshake after lock.
+     - Logic test of loss and return. The loss bench on transistors is not
+       built yet.
+   * - R7
+     - The 50 to 54% duty step at 6.4 GHz needs 10 to 16 LSB, longer than
+       the planned model check, and the plan had no way back to the fast
+       gear.
+     - serious
+     - Register hold of either gear, a 450 ns check with preset codes, and
+       lock loss on two same-way slow steps or a monitor flag.
+     - Logic test of gear hold and lock loss. The model check is not built
+       yet.
+   * - R8
+     - Trimming each mismatch seed through the RC averages takes 2 to 3
+       CPU-hours a corner.
+     - serious
+     - Searches use ``.meas`` averages over four output periods, and the
+       ngspice rate was measured before any bench was sized.
+     - Rate probe and CPU per bench in the simulation cost note.
+   * - R9
+     - Tracking dithers across a major carry, and a break-before-make bank
+       passes an extreme code while an edge is in flight.
+     - moderate
+     - Make-before-break bank drivers with slow turn-off ramps (but see
+       case S2 below).
+     - Not covered yet. The glitch bench is not built yet.
+   * - R10
+     - If the decision is registered an edge late, a pair takes three cycles
+       and lock from 4 LSB needs 21 cycles.
+     - moderate
+     - Code on the rising edge, comparator on the falling edge, capture on
+       the next rising edge.
+     - ``loop`` bench at tt.
+
+1.2 Second reading
+------------------
+
+The second reading found the cases below. None was simulated by the
+reviewers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The range search stops at the first range that nulls the skew present
+       at calibration, so a later duty drift of 4% rails the code with 5 ps
+       of error left, and tracking never changes the range.
+     - serious
+     - Open. The step is to be measured at calibration from the codes
+       between the vlo and vhi crossings, and the finest range whose 63
+       codes cover 22.1 ps chosen.
+     - Not covered yet.
+   * - S2
+     - Make-before-break drive of a binary bank passes through all 63 units
+       at the 31 to 32 carry, delaying the edge by up to 18.6 ps for
+       several output cycles at every dither step.
+     - serious
+     - Open. Retiming each side's bank bits on that side's clock, with fast
+       switches, is the intended fix.
+     - Not covered yet. The glitch bench is not built yet.
+   * - S3
+     - Gate enables reach the phase latches with no timing against their
+       clocks, so an enable edge just before a rising edge can pass a runt.
+     - serious
+     - Open. The final enable is to be retimed on I and then on each phase.
+     - Not covered yet.
+   * - S4
+     - The dynamic update divider can leak to a false edge while the input
+       is stopped, which looks like a returning clock.
+     - serious
+     - Keepers on the divider's dynamic nodes, and park released only after
+       successive Gray-count changes.
+     - ``update_divider`` bench hold test.
+   * - S5
+     - Start-up, relock and power have no figure, so a release could be cut
+       with any of them missed.
+     - moderate
+     - Power is printed by the loop bench and held by its own row at tt.
+       Start-up and relock wait for the model.
+     - ``loop`` bench (power at tt). Start-up and relock are listed as not
+       built yet.
+   * - S6
+     - A loss before or during calibration can reopen the outputs with raw
+       or half-searched trims.
+     - serious
+     - A calibration-valid flag, cleared by reset and set by completed
+       calibration or preset codes; with it clear, a returning clock
+       restarts calibration with the gates closed.
+     - Logic test of a loss during calibration.

@@ -1,0 +1,537 @@
+// =============================================================================
+// azuq_seq.sv: calibration, tracking and lock on the update clock
+// =============================================================================
+
+module azuq_seq #(
+    parameter logic [6:0]  RESET_CODE_S = 7'd0,
+    parameter logic [1:0]  RESET_RANGE  = 2'd3,
+    parameter logic [15:0] RESET_TRIM   = 16'h8888,
+    parameter bit          PRESET_VALID = 1'b0,
+    parameter logic [1:0]  FORCE_GEAR   = 2'd0
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cmp,
+
+    // Settings carried from the register block
+    input  logic [3:0]  settle,
+    input  logic [1:0]  gear_force,
+    input  logic        cal_request,
+    input  logic        preset_valid,
+    input  logic [6:0]  preset_s,
+    input  logic [1:0]  preset_range,
+    input  logic [15:0] preset_trim,
+    input  logic        loss_toggle,
+
+    // Analog controls, trims packed {qb, ib, q, i}
+    output logic [6:0]  s,
+    output logic [1:0]  range,
+    output logic [15:0] trim,
+    output logic [2:0]  sel,
+    output logic        swap,
+
+    // Status and handshakes
+    output logic        locked,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        cal_valid,
+    output logic        fast_gear,
+    output logic        gate_auto,
+    output logic        token,
+    output logic        monitor_toggle,
+    output logic [1:0]  gray
+);
+
+    // -------------------------------------------------------------------------
+    // Encodings
+    // -------------------------------------------------------------------------
+
+    localparam logic [1:0] GEAR_FAST = 2'd1;
+    localparam logic [1:0] GEAR_SLOW = 2'd2;
+
+    localparam logic [2:0] SEL_QUAD  = 3'd0;
+    localparam logic [2:0] SEL_I     = 3'd1;
+    localparam logic [2:0] SEL_IB    = 3'd2;
+    localparam logic [2:0] SEL_QB    = 3'd3;
+    localparam logic [2:0] SEL_Q     = 3'd4;
+    localparam logic [2:0] SEL_HIGH  = 3'd5;
+    localparam logic [2:0] SEL_LOW   = 3'd6;
+
+    localparam logic [6:0] S_MAX     = 7'b0111111;
+    localparam logic [6:0] S_MIN     = 7'b1000001;
+    localparam logic [4:0] VOTE_UP   = 5'b01000;
+    localparam logic [4:0] VOTE_DOWN = 5'b11000;
+
+    typedef enum logic [2:0] {
+        CAL_TRIM,
+        CAL_DIRECTION,
+        CAL_RANGE,
+        CAL_ADJUST,
+        CAL_CHECK,
+        TRACK
+    } state_t;
+
+    // Trim index 0..3 is I, Q, Ib, Qb. Calibration takes I, Ib, Qb against
+    // vmid first and Q against the trimmed I last.
+    function automatic logic [1:0] trim_of_step(input logic [1:0] step);
+        case (step)
+            2'd0:    trim_of_step = 2'd0;
+            2'd1:    trim_of_step = 2'd2;
+            2'd2:    trim_of_step = 2'd3;
+            default: trim_of_step = 2'd1;
+        endcase
+    endfunction
+
+    function automatic logic [2:0] sel_of_trim(input logic [1:0] index);
+        case (index)
+            2'd0:    sel_of_trim = SEL_I;
+            2'd1:    sel_of_trim = SEL_Q;
+            2'd2:    sel_of_trim = SEL_IB;
+            default: sel_of_trim = SEL_QB;
+        endcase
+    endfunction
+
+    function automatic logic [6:0] step_s(input logic [6:0] value, input logic up, input logic down);
+        if (up && value != S_MAX)
+            step_s = value + 7'd1;
+        else if (down && value != S_MIN)
+            step_s = value - 7'd1;
+        else
+            step_s = value;
+    endfunction
+
+    function automatic logic [3:0] step_trim(input logic [3:0] value, input logic up, input logic down);
+        if (up && value != 4'd15)
+            step_trim = value + 4'd1;
+        else if (down && value != 4'd0)
+            step_trim = value - 4'd1;
+        else
+            step_trim = value;
+    endfunction
+
+    // Offset binary u = s + 64 for the adjuster search
+    function automatic logic [6:0] s_of_offset(input logic [6:0] offset);
+        s_of_offset = (offset == 7'd0) ? S_MIN : offset ^ 7'h40;
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // State
+    // -------------------------------------------------------------------------
+
+    state_t      state;
+    logic [4:0]  slot;
+    logic        first_sample;
+    logic [1:0]  cal_step;
+    logic [2:0]  sar_bit;
+    logic        search_down;
+    logic [1:0]  check_target;
+
+    logic [3:0]  trim_code [4];
+    logic        prev_up;
+    logic        prev_down;
+    logic [1:0]  lock_count;
+    logic [1:0]  frame_pair;
+    logic [1:0]  frame_count;
+    logic        monitor_high;
+    logic [4:0]  vote_s;
+    logic [4:0]  vote_trim [4];
+    logic        slow_last_up;
+    logic        slow_last_down;
+
+    logic        cal_request_seen;
+    logic        preset_valid_last;
+    logic        loss_seen;
+    logic [1:0]  count;
+
+    assign trim = {trim_code[3], trim_code[2], trim_code[1], trim_code[0]};
+    assign gray = count ^ {1'b0, count[1]};
+
+    // -------------------------------------------------------------------------
+    // Decision of a chopped pair
+    // -------------------------------------------------------------------------
+
+    logic [4:0] wait_cycles;
+    logic       capture_first;
+    logic       capture_second;
+    logic       sample;
+    logic       too_high;
+    logic       too_low;
+
+    assign wait_cycles    = (state == TRACK) ? 5'd0 : {1'b0, settle};
+    assign capture_first  = slot == wait_cycles;
+    assign capture_second = slot == wait_cycles + 5'd1;
+    assign sample         = cmp ^ swap;
+    assign too_high       = first_sample & sample;
+    assign too_low        = ~first_sample & ~sample;
+
+    // -------------------------------------------------------------------------
+    // Events from the reference domain
+    // -------------------------------------------------------------------------
+
+    logic cal_event;
+    logic preset_event;
+    logic loss_event;
+    logic start_calibration;
+    logic start_tracking;
+
+    assign cal_event         = cal_request != cal_request_seen;
+    assign preset_event      = preset_valid & ~preset_valid_last;
+    assign loss_event        = loss_toggle != loss_seen;
+    assign start_calibration = cal_event | (loss_event & ~preset_event & ~cal_valid);
+    assign start_tracking    = ~cal_event & (preset_event | (loss_event & cal_valid));
+
+    // -------------------------------------------------------------------------
+    // Calibration arithmetic
+    // -------------------------------------------------------------------------
+
+    logic [1:0] trim_index;
+    logic [3:0] trim_kept;
+    logic [3:0] trim_bit;
+    logic [3:0] trim_next_bit;
+    logic [6:0] offset_kept;
+    logic [6:0] offset_bit;
+    logic [6:0] offset_next_bit;
+    logic [6:0] s_final;
+    logic [1:0] next_index;
+    logic       adjust_fail;
+    logic       check_fail;
+
+    assign trim_index      = trim_of_step(cal_step);
+    assign next_index      = trim_of_step(cal_step + 2'd1);
+    assign trim_bit        = 4'd1 << sar_bit;
+    assign trim_next_bit   = trim_bit >> 1;
+    assign trim_kept       = too_high ? (trim_code[trim_index] & ~trim_bit) : trim_code[trim_index];
+    assign offset_bit      = 7'd1 << sar_bit;
+    assign offset_next_bit = offset_bit >> 1;
+    assign offset_kept     = too_high ? ((s ^ 7'h40) & ~offset_bit) : (s ^ 7'h40);
+    assign s_final         = s_of_offset(offset_kept);
+    assign adjust_fail     = (s_final == S_MAX && too_low) || (s_final == S_MIN && too_high);
+    assign check_fail      = trim_code[check_target] == 4'd0 && too_high;
+
+    // -------------------------------------------------------------------------
+    // Tracking arithmetic
+    // -------------------------------------------------------------------------
+
+    logic       pair_quad;
+    logic       pair_duty;
+    logic       pair_monitor;
+    logic       same_way;
+    logic [1:0] duty_index;
+    logic [4:0] vote_s_next;
+    logic [4:0] vote_duty_next;
+    logic       slow_up;
+    logic       slow_down;
+    logic       duty_up;
+    logic       duty_down;
+    logic       monitor_flag;
+    logic       lock_gain;
+    logic       lock_drop;
+    logic       locked_next;
+    logic       fast_next;
+
+    always_comb begin
+        pair_quad      = fast_gear || frame_pair < 2'd2;
+        pair_duty      = !fast_gear && frame_pair == 2'd2;
+        pair_monitor   = !fast_gear && frame_pair == 2'd3;
+        same_way       = (too_low && prev_up) || (too_high && prev_down);
+
+        case (frame_count)
+            2'd0:    duty_index = 2'd0;
+            2'd1:    duty_index = 2'd2;
+            2'd2:    duty_index = 2'd3;
+            default: duty_index = 2'd1;
+        endcase
+
+        vote_s_next    = vote_s + (too_low ? 5'd1 : 5'd0) - (too_high ? 5'd1 : 5'd0);
+        vote_duty_next = vote_trim[duty_index] + (too_low ? 5'd1 : 5'd0) - (too_high ? 5'd1 : 5'd0);
+        slow_up        = pair_quad && !fast_gear && vote_s_next == VOTE_UP;
+        slow_down      = pair_quad && !fast_gear && vote_s_next == VOTE_DOWN;
+        duty_up        = pair_duty && vote_duty_next == VOTE_UP;
+        duty_down      = pair_duty && vote_duty_next == VOTE_DOWN;
+        monitor_flag   = pair_monitor && (sel == SEL_HIGH ? too_high : too_low);
+
+        lock_gain      = pair_quad && !locked && !same_way && lock_count == 2'd2;
+        lock_drop      = locked && (monitor_flag
+                                    || (pair_quad && fast_gear && same_way)
+                                    || (slow_up && slow_last_up)
+                                    || (slow_down && slow_last_down));
+        locked_next    = (locked && !lock_drop) || lock_gain;
+
+        case (gear_force)
+            GEAR_FAST: fast_next = 1'b1;
+            GEAR_SLOW: fast_next = 1'b0;
+            default:   fast_next = !locked_next;
+        endcase
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequencer
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state             <= PRESET_VALID ? TRACK : CAL_TRIM;
+            slot              <= 5'd0;
+            first_sample      <= 1'b0;
+            cal_step          <= 2'd0;
+            sar_bit           <= 3'd3;
+            search_down       <= 1'b0;
+            check_target      <= 2'd0;
+            s                 <= PRESET_VALID ? RESET_CODE_S : 7'd0;
+            range             <= PRESET_VALID ? RESET_RANGE : 2'd3;
+            trim_code[0]      <= PRESET_VALID ? RESET_TRIM[3:0] : 4'd8;
+            trim_code[1]      <= RESET_TRIM[7:4];
+            trim_code[2]      <= RESET_TRIM[11:8];
+            trim_code[3]      <= RESET_TRIM[15:12];
+            sel               <= PRESET_VALID ? SEL_QUAD : SEL_I;
+            swap              <= 1'b0;
+            locked            <= 1'b0;
+            cal_done          <= 1'b0;
+            cal_fail          <= 1'b0;
+            cal_valid         <= PRESET_VALID;
+            fast_gear         <= FORCE_GEAR != GEAR_SLOW;
+            gate_auto         <= 1'b0;
+            token             <= 1'b0;
+            monitor_toggle    <= 1'b0;
+            prev_up           <= 1'b0;
+            prev_down         <= 1'b0;
+            lock_count        <= 2'd0;
+            frame_pair        <= 2'd0;
+            frame_count       <= 2'd0;
+            monitor_high      <= 1'b1;
+            vote_s            <= 5'd0;
+            for (int i = 0; i < 4; i++)
+                vote_trim[i]  <= 5'd0;
+            slow_last_up      <= 1'b0;
+            slow_last_down    <= 1'b0;
+            cal_request_seen  <= 1'b0;
+            preset_valid_last <= PRESET_VALID;
+            loss_seen         <= 1'b0;
+            count             <= 2'd0;
+        end else begin
+            count             <= count + 2'd1;
+            cal_request_seen  <= cal_request;
+            preset_valid_last <= preset_valid;
+            loss_seen         <= loss_toggle;
+
+            // The token only follows the loss toggle under a lock taken
+            // after that loss was seen, so a stale lock never reopens the gates.
+            if (locked)
+                token <= loss_seen;
+
+            if (start_calibration) begin
+                state          <= CAL_TRIM;
+                cal_step       <= 2'd0;
+                sar_bit        <= 3'd3;
+                trim_code[0]   <= 4'd8;
+                s              <= 7'd0;
+                range          <= 2'd3;
+                sel            <= SEL_I;
+                swap           <= 1'b0;
+                slot           <= 5'd0;
+                locked         <= 1'b0;
+                cal_done       <= 1'b0;
+                cal_fail       <= 1'b0;
+                cal_valid      <= 1'b0;
+                gate_auto      <= 1'b0;
+                fast_gear      <= 1'b1;
+                vote_s         <= 5'd0;
+                for (int i = 0; i < 4; i++)
+                    vote_trim[i] <= 5'd0;
+                slow_last_up   <= 1'b0;
+                slow_last_down <= 1'b0;
+
+            end else if (start_tracking) begin
+                if (preset_event) begin
+                    s            <= (preset_s == 7'h40) ? S_MIN : preset_s;
+                    range        <= preset_range;
+                    trim_code[0] <= preset_trim[3:0];
+                    trim_code[1] <= preset_trim[7:4];
+                    trim_code[2] <= preset_trim[11:8];
+                    trim_code[3] <= preset_trim[15:12];
+                    cal_valid    <= 1'b1;
+                    cal_fail     <= 1'b0;
+                end
+                state          <= TRACK;
+                sel            <= SEL_QUAD;
+                swap           <= 1'b0;
+                slot           <= 5'd0;
+                locked         <= 1'b0;
+                lock_count     <= 2'd0;
+                prev_up        <= 1'b0;
+                prev_down      <= 1'b0;
+                fast_gear      <= gear_force != GEAR_SLOW;
+                frame_pair     <= 2'd0;
+                vote_s         <= 5'd0;
+                for (int i = 0; i < 4; i++)
+                    vote_trim[i] <= 5'd0;
+                slow_last_up   <= 1'b0;
+                slow_last_down <= 1'b0;
+
+            end else if (!capture_first && !capture_second) begin
+                slot <= slot + 5'd1;
+
+            end else if (capture_first) begin
+                first_sample <= sample;
+                swap         <= 1'b1;
+                slot         <= slot + 5'd1;
+
+            end else begin
+                swap <= 1'b0;
+                slot <= 5'd0;
+
+                case (state)
+
+                    // Four-step search of one duty trim
+                    CAL_TRIM: begin
+                        if (sar_bit != 3'd0) begin
+                            trim_code[trim_index] <= trim_kept | trim_next_bit;
+                            sar_bit               <= sar_bit - 3'd1;
+                        end else begin
+                            // Trim 15 was the last trial, but trim 0 was never
+                            // measured, so only the bottom rail gets a check.
+                            trim_code[trim_index] <= trim_kept;
+                            if (trim_kept == 4'd15 && too_low)
+                                cal_fail <= 1'b1;
+                            if (trim_kept == 4'd0) begin
+                                state        <= CAL_CHECK;
+                                check_target <= trim_index;
+                            end else if (cal_step == 2'd3) begin
+                                state <= CAL_DIRECTION;
+                                sel   <= SEL_QUAD;
+                            end else begin
+                                cal_step              <= cal_step + 2'd1;
+                                sar_bit               <= 3'd3;
+                                trim_code[next_index] <= 4'd8;
+                                sel                   <= sel_of_trim(next_index);
+                            end
+                        end
+                    end
+
+                    // Sign of the quadrature error at s = 0
+                    CAL_DIRECTION: begin
+                        if (too_high || too_low) begin
+                            state       <= CAL_RANGE;
+                            search_down <= too_high;
+                            s           <= too_high ? S_MIN : S_MAX;
+                        end else begin
+                            state   <= CAL_ADJUST;
+                            sar_bit <= 3'd6;
+                            s       <= 7'd0;
+                        end
+                    end
+
+                    // Finest range whose full scale reverses the error
+                    CAL_RANGE: begin
+                        if ((search_down ? too_high : too_low) && range != 2'd0) begin
+                            range <= range - 2'd1;
+                        end else begin
+                            state   <= CAL_ADJUST;
+                            sar_bit <= 3'd6;
+                            s       <= 7'd0;
+                        end
+                    end
+
+                    // Seven-step search of the adjuster code
+                    CAL_ADJUST: begin
+                        if (sar_bit != 3'd0) begin
+                            s       <= s_of_offset(offset_kept | offset_next_bit);
+                            sar_bit <= sar_bit - 3'd1;
+                        end else begin
+                            // Both rails of s were the last trial, so the last
+                            // decision there is known without a check.
+                            s          <= s_final;
+                            state      <= TRACK;
+                            sel        <= SEL_QUAD;
+                            cal_done   <= 1'b1;
+                            cal_fail   <= cal_fail || adjust_fail;
+                            cal_valid  <= !(cal_fail || adjust_fail);
+                            gate_auto  <= !(cal_fail || adjust_fail);
+                            locked     <= 1'b0;
+                            lock_count <= 2'd0;
+                            prev_up    <= 1'b0;
+                            prev_down  <= 1'b0;
+                            fast_gear  <= gear_force != GEAR_SLOW;
+                            frame_pair <= 2'd0;
+                        end
+                    end
+
+                    // A trim left at zero must not still read too high
+                    CAL_CHECK: begin
+                        if (check_fail)
+                            cal_fail <= 1'b1;
+                        if (cal_step == 2'd3) begin
+                            state <= CAL_DIRECTION;
+                            sel   <= SEL_QUAD;
+                        end else begin
+                            state                 <= CAL_TRIM;
+                            cal_step              <= cal_step + 2'd1;
+                            sar_bit               <= 3'd3;
+                            trim_code[next_index] <= 4'd8;
+                            sel                   <= sel_of_trim(next_index);
+                        end
+                    end
+
+                    // Fast gear or slow-gear frames
+                    default: begin
+                        if (pair_quad) begin
+                            prev_up   <= too_low;
+                            prev_down <= too_high;
+                            if (!locked)
+                                lock_count <= (same_way || lock_count == 2'd2) ? 2'd0 : lock_count + 2'd1;
+                        end
+
+                        if (pair_quad && fast_gear) begin
+                            s <= step_s(s, too_low, too_high);
+                        end else if (pair_quad) begin
+                            vote_s <= (slow_up || slow_down) ? 5'd0 : vote_s_next;
+                            if (slow_up || slow_down) begin
+                                s              <= step_s(s, slow_up, slow_down);
+                                slow_last_up   <= slow_up;
+                                slow_last_down <= slow_down;
+                            end
+                        end
+
+                        if (pair_duty) begin
+                            vote_trim[duty_index] <= (duty_up || duty_down) ? 5'd0 : vote_duty_next;
+                            trim_code[duty_index] <= step_trim(trim_code[duty_index], duty_up, duty_down);
+                        end
+
+                        if (monitor_flag)
+                            monitor_toggle <= ~monitor_toggle;
+
+                        locked    <= locked_next;
+                        fast_gear <= fast_next;
+                        if (lock_drop || lock_gain) begin
+                            lock_count     <= 2'd0;
+                            vote_s         <= 5'd0;
+                            slow_last_up   <= 1'b0;
+                            slow_last_down <= 1'b0;
+                        end
+                        if (locked_next && cal_valid)
+                            gate_auto <= 1'b1;
+
+                        // Next pair
+                        if (fast_next) begin
+                            frame_pair <= 2'd0;
+                            sel        <= SEL_QUAD;
+                        end else begin
+                            frame_pair <= fast_gear ? 2'd0 : frame_pair + 2'd1;
+                            case (fast_gear ? 2'd0 : frame_pair + 2'd1)
+                                2'd2:    sel <= sel_of_trim(duty_index);
+                                2'd3:    sel <= monitor_high ? SEL_HIGH : SEL_LOW;
+                                default: sel <= SEL_QUAD;
+                            endcase
+                            if (!fast_gear && frame_pair == 2'd3) begin
+                                frame_count  <= frame_count + 2'd1;
+                                monitor_high <= ~monitor_high;
+                            end
+                        end
+                    end
+
+                endcase
+            end
+        end
+    end
+
+endmodule
