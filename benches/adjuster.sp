@@ -30,9 +30,9 @@ vd6 d6 0 {vdd*negative}
 vr0 r0 0 {vdd*(range - 2*floor(range/2))}
 vr1 r1 0 {vdd*floor(range/2)}
 
-* The sparse solver met a NaN in the operating point at ff, range 3. KLU
-* solves the same circuit.
-.options method=trap klu
+* The plain Newton start met a NaN in the operating point at ff, range 3.
+* Gmin stepping straight away finds it.
+.options method=trap noopiter
 
 * -----------------------------------------------------------------------------
 * Sweep

@@ -149,14 +149,13 @@ def find_lock_code(setup):
 
 
 def preset_value(lock):
+    """Integer preset 3 to 4 LSB from the lock code, nearest to 3 LSB."""
     near, far = PRESET_OFFSET
-    above = math.ceil(lock + near)
-    if above - lock <= far and above <= 63:
-        return above
-    below = math.floor(lock - near)
-    if lock - below <= far and below >= -63:
-        return below
-    raise RuntimeError(f"no preset 3 to 4 LSB from lock code {lock:.2f}")
+    candidates = [value for value in (math.ceil(lock + near), math.floor(lock - near))
+                  if near <= abs(value - lock) <= far and -63 <= value <= 63]
+    if not candidates:
+        raise RuntimeError(f"no preset 3 to 4 LSB from lock code {lock:.2f}")
+    return min(candidates, key=lambda value: abs(value - lock))
 
 
 # -----------------------------------------------------------------------------
@@ -232,12 +231,13 @@ def report(setup, waves, lock):
     time = waves["time"]
     level = vdd / 2
     updates = measure.crossings(time, waves["upd_clk"], level, "rise", hysteresis=0.05 * vdd)
+    updates = updates[updates > RESET_RELEASE]
     rises = {pin: measure.crossings(time, waves[pin], level, "rise", hysteresis=0.05 * vdd)
              for pin in ("out_i", "out_q", "out_ib", "out_qb")}
     falls = {pin: measure.crossings(time, waves[pin], level, "fall", hysteresis=0.05 * vdd)
              for pin in ("out_i", "out_q", "out_ib", "out_qb")}
     if len(updates) < UPDATE_CYCLES + 1:
-        raise RuntimeError(f"{len(updates)} update edges, {UPDATE_CYCLES + 1} needed")
+        raise RuntimeError(f"{len(updates)} update edges after reset, {UPDATE_CYCLES + 1} needed")
 
     # per update cycle
     print(f"{'update':>6} {'s':>4} {'lock':>4} {'error_ps':>9} {'worst_ps':>9} "
@@ -265,12 +265,12 @@ def report(setup, waves, lock):
                 raise RuntimeError(f"outputs not running in update cycle {number}: {error}")
         print(f"{number:6d} {value:4d} {locked_now:4d} {line}")
 
-    # lock asserted inside the run and held to its end
+    # lock asserted inside the 16 cycles after reset release and held to the end
     lock_rises = measure.crossings(time, waves["locked"], level, "rise")
     lock_falls = measure.crossings(time, waves["locked"], level, "fall")
     end = updates[UPDATE_CYCLES]
-    locked = bool(len(lock_rises)) and lock_rises[0] <= end and not len(
-        lock_falls[lock_falls > lock_rises[0]]) and waves["locked"][-1] > level
+    locked = (len(lock_rises) > 0 and lock_rises[0] < end
+              and not np.any(lock_falls > lock_rises[0]) and waves["locked"][-1] > level)
     print(f"lock code from the chain runs: s = {lock:.2f}")
     if len(lock_rises):
         cycle = int(np.searchsorted(updates, lock_rises[0]))
@@ -296,7 +296,7 @@ def main():
 
     # closed loop
     library, order = build_controller(setup, preset)
-    stop = RESET_RELEASE + (UPDATE_CYCLES + 2.5) * 64 / INPUT_HZ
+    stop = RESET_RELEASE + (UPDATE_CYCLES + 1.5) * 64 / INPUT_HZ
     path = setup.folder / "loop.sp"
     path.write_text(loop_deck(setup, library, order, chain_run_at_preset, stop))
     run = ngspice.run(path, setup.folder, wrdata="loop.txt", stop_time=stop)

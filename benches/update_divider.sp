@@ -64,9 +64,10 @@ print fout_16_mhz ratio_16 current_16_ua
 * Hold
 * =============================================================================
 * The input runs 40 cycles at 3.2 GHz and stops high for 1 us, then runs
-* 47 cycles and stops low, so that the stages hold opposite states. The time step may grow to 10 ps so that the hold coasts, and
-* larger steps stall the models at the input edges. A stage output that
-* crosses mid-supply during the hold is a false edge.
+* 47 cycles and stops low, so that the stages hold opposite states. The
+* step may grow to 5 ps during the hold, because larger steps stall the
+* models at the input edges at ff. A stage output that crosses mid-supply
+* during the hold is a false edge.
 set edges = 0
 set drift = 0
 foreach count 40 47
@@ -75,7 +76,7 @@ foreach count 40 47
   set start = "$&start"
   set stop = "$&stop"
   alter @vclk[pulse] = [ $start $stop 0 15e-12 15e-12 141.25e-12 312.5e-12 $count ]
-  tran 1p 1013n 0 10p uic
+  tran 1p 1013n 0 5p uic
   let tend = time[length(time) - 1]
   if tend < 1.0129e-6
     let aborted = run_ended_early

@@ -5,7 +5,7 @@
 .subckt balun in outp outn vbn vdd vss cw=0.15f
 
 * common gate, in phase
-Ncg  outp vbn in   vss nmos_lvt l=20n nfin=18   $ 18 fins: the 40 mV at in costs a third of the current
+Ncg  outp vbn in   vss nmos_lvt l=20n nfin=18   $ 18 fins: in sits above vss while it sinks this current
 Rp   vdd  outp     {5.5k*rspread}               $ 0.55 V of swing at 6 x Iref
 
 * common source, anti-phase

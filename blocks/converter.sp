@@ -9,28 +9,28 @@
 * -----------------------------------------------------------------------------
 Nt0pa t0n t0 vdd vdd pmos_lvt l=20n nfin=1     $ kit-sized buffer
 Nt0na t0n t0 vss vss nmos_lvt l=20n nfin=1     $ kit-sized buffer
-Nt0pb t0q t0n vdd vdd pmos_lvt l=20n nfin=1    $ kit-sized buffer
-Nt0nb t0q t0n vss vss nmos_lvt l=20n nfin=1    $ kit-sized buffer
-Nt0pc t0b t0q vdd vdd pmos_lvt l=20n nfin=1    $ complement for the bank
-Nt0nc t0b t0q vss vss nmos_lvt l=20n nfin=1    $ complement for the bank
+Nt0pb t0q t0n vdd vdd pmos_lvt l=20n nfin=1    $ holds the bank node still
+Nt0nb t0q t0n vss vss nmos_lvt l=20n nfin=1    $ holds the bank node still
+Nt0pc t0b t0q vdd vdd pmos_lvt l=20n nfin=1    $ holds the bank node still
+Nt0nc t0b t0q vss vss nmos_lvt l=20n nfin=1    $ holds the bank node still
 Nt1pa t1n t1 vdd vdd pmos_lvt l=20n nfin=1     $ kit-sized buffer
 Nt1na t1n t1 vss vss nmos_lvt l=20n nfin=1     $ kit-sized buffer
-Nt1pb t1q t1n vdd vdd pmos_lvt l=20n nfin=1    $ kit-sized buffer
-Nt1nb t1q t1n vss vss nmos_lvt l=20n nfin=1    $ kit-sized buffer
-Nt1pc t1b t1q vdd vdd pmos_lvt l=20n nfin=1    $ complement for the bank
-Nt1nc t1b t1q vss vss nmos_lvt l=20n nfin=1    $ complement for the bank
+Nt1pb t1q t1n vdd vdd pmos_lvt l=20n nfin=1    $ holds the bank node still
+Nt1nb t1q t1n vss vss nmos_lvt l=20n nfin=1    $ holds the bank node still
+Nt1pc t1b t1q vdd vdd pmos_lvt l=20n nfin=1    $ holds the bank node still
+Nt1nc t1b t1q vss vss nmos_lvt l=20n nfin=1    $ holds the bank node still
 Nt2pa t2n t2 vdd vdd pmos_lvt l=20n nfin=1     $ kit-sized buffer
 Nt2na t2n t2 vss vss nmos_lvt l=20n nfin=1     $ kit-sized buffer
-Nt2pb t2q t2n vdd vdd pmos_lvt l=20n nfin=1    $ kit-sized buffer
-Nt2nb t2q t2n vss vss nmos_lvt l=20n nfin=1    $ kit-sized buffer
-Nt2pc t2b t2q vdd vdd pmos_lvt l=20n nfin=1    $ complement for the bank
-Nt2nc t2b t2q vss vss nmos_lvt l=20n nfin=1    $ complement for the bank
+Nt2pb t2q t2n vdd vdd pmos_lvt l=20n nfin=2    $ holds the bank node still
+Nt2nb t2q t2n vss vss nmos_lvt l=20n nfin=2    $ holds the bank node still
+Nt2pc t2b t2q vdd vdd pmos_lvt l=20n nfin=2    $ holds the bank node still
+Nt2nc t2b t2q vss vss nmos_lvt l=20n nfin=2    $ holds the bank node still
 Nt3pa t3n t3 vdd vdd pmos_lvt l=20n nfin=1     $ kit-sized buffer
 Nt3na t3n t3 vss vss nmos_lvt l=20n nfin=1     $ kit-sized buffer
-Nt3pb t3q t3n vdd vdd pmos_lvt l=20n nfin=1    $ kit-sized buffer
-Nt3nb t3q t3n vss vss nmos_lvt l=20n nfin=1    $ kit-sized buffer
-Nt3pc t3b t3q vdd vdd pmos_lvt l=20n nfin=1    $ complement for the bank
-Nt3nc t3b t3q vss vss nmos_lvt l=20n nfin=1    $ complement for the bank
+Nt3pb t3q t3n vdd vdd pmos_lvt l=20n nfin=4    $ holds the bank node still
+Nt3nb t3q t3n vss vss nmos_lvt l=20n nfin=4    $ holds the bank node still
+Nt3pc t3b t3q vdd vdd pmos_lvt l=20n nfin=4    $ holds the bank node still
+Nt3nc t3b t3q vss vss nmos_lvt l=20n nfin=4    $ holds the bank node still
 
 * -----------------------------------------------------------------------------
 * Differential input, one mirror amplifier per polarity
@@ -68,27 +68,43 @@ Nrbn rb bmp vss vss nmos_lvt l=20n nfin=2      $ as ra
 * line A
 Nap1 ad rb vdd vdd pmos_lvt l=20n nfin=2       $ sets the delay per unit of bank
 Nan1 ad rb vss vss nmos_lvt l=20n nfin=2       $ sets the delay per unit of bank
-Nacn3 vss ad vss vss nmos_lvt l=20n nfin=8      $ replica of bit 3, set
-Nacp3 vdd ad vdd vdd pmos_lvt l=20n nfin=8      $ replica of bit 3, set
-Nacn2 vdd ad vdd vss nmos_lvt l=20n nfin=4      $ replica of bit 2, clear
-Nacp2 vss ad vss vdd pmos_lvt l=20n nfin=4      $ replica of bit 2, clear
-Nacn1 vdd ad vdd vss nmos_lvt l=20n nfin=2      $ replica of bit 1, clear
-Nacp1 vss ad vss vdd pmos_lvt l=20n nfin=2      $ replica of bit 1, clear
-Nacn0 vdd ad vdd vss nmos_lvt l=20n nfin=1      $ replica of bit 0, clear
-Nacp0 vss ad vss vdd pmos_lvt l=20n nfin=1      $ replica of bit 0, clear
+Naqp3 aq3 vss vdd vdd pmos_lvt l=20n nfin=4   $ replica of the bit 3 driver
+Naqn3 aq3 vss vss vss nmos_lvt l=20n nfin=4   $ replica of the bit 3 driver
+Nabp3 ab3 vdd vdd vdd pmos_lvt l=20n nfin=4   $ replica of the bit 3 driver
+Nabn3 ab3 vdd vss vss nmos_lvt l=20n nfin=4   $ replica of the bit 3 driver
+Nacn3 ab3 ad ab3 vss nmos_lvt l=20n nfin=24   $ replica of bit 3, set
+Nacp3 aq3 ad aq3 vdd pmos_lvt l=20n nfin=24   $ replica of bit 3, set
+Naqp2 aq2 vdd vdd vdd pmos_lvt l=20n nfin=2   $ replica of the bit 2 driver
+Naqn2 aq2 vdd vss vss nmos_lvt l=20n nfin=2   $ replica of the bit 2 driver
+Nabp2 ab2 vss vdd vdd pmos_lvt l=20n nfin=2   $ replica of the bit 2 driver
+Nabn2 ab2 vss vss vss nmos_lvt l=20n nfin=2   $ replica of the bit 2 driver
+Nacn2 ab2 ad ab2 vss nmos_lvt l=20n nfin=12   $ replica of bit 2, clear
+Nacp2 aq2 ad aq2 vdd pmos_lvt l=20n nfin=12   $ replica of bit 2, clear
+Naqp1 aq1 vdd vdd vdd pmos_lvt l=20n nfin=1   $ replica of the bit 1 driver
+Naqn1 aq1 vdd vss vss nmos_lvt l=20n nfin=1   $ replica of the bit 1 driver
+Nabp1 ab1 vss vdd vdd pmos_lvt l=20n nfin=1   $ replica of the bit 1 driver
+Nabn1 ab1 vss vss vss nmos_lvt l=20n nfin=1   $ replica of the bit 1 driver
+Nacn1 ab1 ad ab1 vss nmos_lvt l=20n nfin=6   $ replica of bit 1, clear
+Nacp1 aq1 ad aq1 vdd pmos_lvt l=20n nfin=6   $ replica of bit 1, clear
+Naqp0 aq0 vdd vdd vdd pmos_lvt l=20n nfin=1   $ replica of the bit 0 driver
+Naqn0 aq0 vdd vss vss nmos_lvt l=20n nfin=1   $ replica of the bit 0 driver
+Nabp0 ab0 vss vdd vdd pmos_lvt l=20n nfin=1   $ replica of the bit 0 driver
+Nabn0 ab0 vss vss vss nmos_lvt l=20n nfin=1   $ replica of the bit 0 driver
+Nacn0 ab0 ad ab0 vss nmos_lvt l=20n nfin=3   $ replica of bit 0, clear
+Nacp0 aq0 ad aq0 vdd pmos_lvt l=20n nfin=3   $ replica of bit 0, clear
 Nap2 la ad vdd vdd pmos_lvt l=20n nfin=2       $ squares the slow edge
 Nan2 la ad vss vss nmos_lvt l=20n nfin=2       $ squares the slow edge
 * line B
 Nbp1 bd rb vdd vdd pmos_lvt l=20n nfin=2       $ as line A
 Nbn1 bd rb vss vss nmos_lvt l=20n nfin=2       $ as line A
-Nbcn3 t3b bd t3b vss nmos_lvt l=20n nfin=8    $ bit 3, 8 units below the rail
-Nbcp3 t3q bd t3q vdd pmos_lvt l=20n nfin=8    $ bit 3, 8 units above the rail
-Nbcn2 t2b bd t2b vss nmos_lvt l=20n nfin=4    $ bit 2, 4 units below the rail
-Nbcp2 t2q bd t2q vdd pmos_lvt l=20n nfin=4    $ bit 2, 4 units above the rail
-Nbcn1 t1b bd t1b vss nmos_lvt l=20n nfin=2    $ bit 1, 2 units below the rail
-Nbcp1 t1q bd t1q vdd pmos_lvt l=20n nfin=2    $ bit 1, 2 units above the rail
-Nbcn0 t0b bd t0b vss nmos_lvt l=20n nfin=1    $ bit 0, 1 units below the rail
-Nbcp0 t0q bd t0q vdd pmos_lvt l=20n nfin=1    $ bit 0, 1 units above the rail
+Nbcn3 t3b bd t3b vss nmos_lvt l=20n nfin=24    $ bit 3, 8 units below the rail
+Nbcp3 t3q bd t3q vdd pmos_lvt l=20n nfin=24    $ bit 3, 8 units above the rail
+Nbcn2 t2b bd t2b vss nmos_lvt l=20n nfin=12    $ bit 2, 4 units below the rail
+Nbcp2 t2q bd t2q vdd pmos_lvt l=20n nfin=12    $ bit 2, 4 units above the rail
+Nbcn1 t1b bd t1b vss nmos_lvt l=20n nfin=6    $ bit 1, 2 units below the rail
+Nbcp1 t1q bd t1q vdd pmos_lvt l=20n nfin=6    $ bit 1, 2 units above the rail
+Nbcn0 t0b bd t0b vss nmos_lvt l=20n nfin=3    $ bit 0, 1 units below the rail
+Nbcp0 t0q bd t0q vdd pmos_lvt l=20n nfin=3    $ bit 0, 1 units above the rail
 Nbp2 lb bd vdd vdd pmos_lvt l=20n nfin=2       $ as line A
 Nbn2 lb bd vss vss nmos_lvt l=20n nfin=2       $ as line A
 * matching load on ra
@@ -110,7 +126,7 @@ Nmbq m rb lb vdd pmos_lvt l=20n nfin=2         $ passes line B while rb low
 * -----------------------------------------------------------------------------
 * Output buffer
 * -----------------------------------------------------------------------------
-Nyp y m vdd vdd pmos_lvt l=20n nfin=2          $ light load on the selector
+Nyp y m vdd vdd pmos_lvt l=20n nfin=3          $ light load on the selector
 Nyn y m vss vss nmos_lvt l=20n nfin=2          $ light load on the selector
 Nop out y vdd vdd pmos_lvt l=20n nfin=6        $ gate, XOR and divider loads
 Non out y vss vss nmos_lvt l=20n nfin=4        $ gate, XOR and divider loads
@@ -137,6 +153,14 @@ ct0b      t0b      vss {cw}
 ct1b      t1b      vss {cw}
 ct2b      t2b      vss {cw}
 ct3b      t3b      vss {cw}
+caq0      aq0      vss {cw}
+caq1      aq1      vss {cw}
+caq2      aq2      vss {cw}
+caq3      aq3      vss {cw}
+cab0      ab0      vss {cw}
+cab1      ab1      vss {cw}
+cab2      ab2      vss {cw}
+cab3      ab3      vss {cw}
 camd      amd      vss {cw}
 camp      amp      vss {cw}
 catl      atl      vss {cw}

@@ -137,6 +137,7 @@ module azuq_seq #(
     logic [4:0]  vote_trim [4];
     logic        slow_last_up;
     logic        slow_last_down;
+    logic        preset_open;
 
     logic        cal_request_seen;
     logic        preset_valid_last;
@@ -291,6 +292,7 @@ module azuq_seq #(
             cal_valid         <= PRESET_VALID;
             fast_gear         <= FORCE_GEAR != GEAR_SLOW;
             gate_auto         <= 1'b0;
+            preset_open       <= PRESET_VALID;
             token             <= 1'b0;
             monitor_toggle    <= 1'b0;
             prev_up           <= 1'b0;
@@ -351,6 +353,7 @@ module azuq_seq #(
                     trim_code[3] <= preset_trim[15:12];
                     cal_valid    <= 1'b1;
                     cal_fail     <= 1'b0;
+                    preset_open  <= 1'b1;
                 end
                 state          <= TRACK;
                 sel            <= SEL_QUAD;
@@ -508,8 +511,11 @@ module azuq_seq #(
                             slow_last_up   <= 1'b0;
                             slow_last_down <= 1'b0;
                         end
-                        if (locked_next && cal_valid)
+                        // Preset codes stand in for a finished calibration, so
+                        // the gates open at the first pair as after one.
+                        if ((locked_next || preset_open) && cal_valid)
                             gate_auto <= 1'b1;
+                        preset_open <= 1'b0;
 
                         // Next pair
                         if (fast_next) begin

@@ -30,7 +30,8 @@ async def wait_for(dut, condition, update_cycles, what):
 
 async def lock_and_open(dut, path):
     update = await start(dut, path)
-    await wait_for(dut, lambda: int(dut.en.value) == 0xF, 60, "gates open")
+    await wait_for(dut, lambda: (int(dut.en.value) == 0xF and int(dut.locked.value) == 1
+                                 and int(dut.park.value) == 0), 60, "lock with the gates open")
     return update
 
 # -----------------------------------------------------------------------------
