@@ -8,8 +8,12 @@ divider frequency, I/Q spacing, swing and current at 6.4 and 3.2 GHz input
 * -----------------------------------------------------------------------------
 .param period=312.5p
 
-vsup  vdd     0  {vdd}
-vdiv  vdd_div 0  {vdd}
+* The divider and converter supplies ramp up from zero, so their part of the
+* operating point is trivial. Their balanced, high-gain states otherwise
+* stall the operating point at some corners.
+vsup  vdd      0  {vdd}
+vdiv  vdd_div  0  pwl(0 0 100p {vdd})
+vconv vdd_conv 0  pwl(0 0 100p {vdd})
 vclk  src     0  pulse(0 {vdd} 50p 15p 15p {period/2-15p} {period})
 rsrc  src     clkin 50
 
@@ -21,10 +25,10 @@ xdivider  ckp ckn ip in qp qn vbp vdd_div 0 divider
 
 * converters at mid-scale trim, each with a gate-sized load
 vtrim trim 0 {vdd}
-xconv_i  ip in 0 0 0 trim ph_i  vdd 0 converter
-xconv_ib in ip 0 0 0 trim ph_ib vdd 0 converter
-xconv_q  qp qn 0 0 0 trim ph_q  vdd 0 converter
-xconv_qb qn qp 0 0 0 trim ph_qb vdd 0 converter
+xconv_i  ip in 0 0 0 trim ph_i  vdd_conv 0 converter
+xconv_ib in ip 0 0 0 trim ph_ib vdd_conv 0 converter
+xconv_q  qp qn 0 0 0 trim ph_q  vdd_conv 0 converter
+xconv_qb qn qp 0 0 0 trim ph_qb vdd_conv 0 converter
 cph_i  ph_i  0 {2f*cspread}
 cph_ib ph_ib 0 {2f*cspread}
 cph_q  ph_q  0 {2f*cspread}
@@ -38,25 +42,19 @@ cph_qb ph_qb 0 {2f*cspread}
 * Each input frequency runs for 16 input cycles. Edges are taken from the
 * ninth cycle on, after the divider has settled.
 .control
-let fin = vector(2)
-let fin[0] = 6.4e9
-let fin[1] = 3.2e9
-let fout = vector(2)
-let iq_error = vector(2)
-let latch_skew = vector(2)
-let swing = 0
-let current = 0
-let index = 0
-foreach half 156.25p 312.5p
-  alterparam period=$half
+set run = 0
+foreach input 156.25p 312.5p
+  alterparam period=$input
   reset
-  let input_period = 1/fin[index]
+  let input_period = $input
   let settle = 8*input_period
   let stop = 16*input_period
   tran 0.5p $&stop
+  let input_period = $input
+  let settle = 8*input_period
   let di = v(ip) - v(in)
   let dq = v(qp) - v(qn)
-  let mid = v(vdd)[0]/2
+  let mid = vecmax(v(vdd))/2
 
   * output period over three output cycles
   let ti_first = -1
@@ -67,7 +65,7 @@ foreach half 156.25p 312.5p
     echo Error: the divider output does not toggle
     quit 1
   end
-  let fout[index] = 3/(ti_last - ti_first)
+  let fout = 3/(ti_last - ti_first)
 
   * I rise to the next Q rise, against the ckp to ckn rising spacing
   let tq = -1
@@ -82,15 +80,19 @@ foreach half 156.25p 312.5p
     quit 1
   end
   let spacing = tq - ti_first
-  let iq_error[index] = 1e12*(spacing - 0.25/fout[index])
-  let latch_skew[index] = 1e12*(spacing - (tckn - tckp))
+  let iq_error = 1e12*(spacing - 0.25/fout)
+  let latch_skew = 1e12*(spacing - (tckn - tckp))
 
-  * swing and current at 6.4 GHz input
-  if index = 0
+  if $run = 0
+    set fout_fast = $&fout
+    set iq_error_fast = $&iq_error
+    set latch_skew_fast = $&latch_skew
+
+    * swing and current at 6.4 GHz input
     let vhigh = 0
     let vlow = 1
     let idiv = 1
-    let end_time = ti_first + 2/fout[index]
+    let end_time = ti_first + 2/fout
     meas tran vhigh max v(ip) from=$&ti_first to=$&end_time
     meas tran vlow min v(ip) from=$&ti_first to=$&end_time
     meas tran idiv avg i(vdiv) from=$&ti_first to=$&end_time
@@ -100,21 +102,27 @@ foreach half 156.25p 312.5p
     end
     let swing = 1e3*(vhigh - vlow)
     let current = -1e6*idiv
+    set swing_fast = $&swing
+    set current_fast = $&current
+  else
+    set fout_slow = $&fout
+    set iq_error_slow = $&iq_error
+    set latch_skew_slow = $&latch_skew
   end
-  let index = index + 1
+  set run = 1
 end
 
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
-let fout_6g4_ghz = fout[0]/1e9
-let fout_3g2_ghz = fout[1]/1e9
-let iq_error_6g4_ps = iq_error[0]
-let iq_error_3g2_ps = iq_error[1]
-let latch_skew_6g4_ps = latch_skew[0]
-let latch_skew_3g2_ps = latch_skew[1]
-let swing_mv = swing
-let current_ua = current
+let fout_6g4_ghz = $fout_fast/1e9
+let fout_3g2_ghz = $fout_slow/1e9
+let iq_error_6g4_ps = $iq_error_fast
+let iq_error_3g2_ps = $iq_error_slow
+let latch_skew_6g4_ps = $latch_skew_fast
+let latch_skew_3g2_ps = $latch_skew_slow
+let swing_mv = $swing_fast
+let current_ua = $current_fast
 print fout_6g4_ghz fout_3g2_ghz iq_error_6g4_ps iq_error_3g2_ps
 print latch_skew_6g4_ps latch_skew_3g2_ps swing_mv current_ua
 .endc

@@ -107,7 +107,7 @@ def chain_run(setup, value):
         deck.top_instance(),
         code_sources(value, RANGE, enables=0, park=1),
         deck.output_loads(),
-        ".options method=trap",
+        ".options method=trap rshunt=1e9",
         ".control",
         f"tran {STEP:g} {SEARCH_STOP:g}",
         *measures,
@@ -188,7 +188,7 @@ def build_controller(setup, preset):
 # -----------------------------------------------------------------------------
 
 SAVED = ["out_i", "out_q", "out_ib", "out_qb", "upd_clk", "cmp", "locked", "park",
-         "swap", "s0", "s1", "s2"] + deck.CODE_BITS
+         "swap", "s0", "s1", "s2"] + deck.CODE_BITS + ["vdd#branch"]
 
 
 def loop_deck(setup, library, order, readings, stop):
@@ -208,7 +208,7 @@ def loop_deck(setup, library, order, readings, stop):
                                                     "fast_gear", "spare")],
         deck.output_loads(),
         f".ic {initial}",
-        ".options method=trap",
+        ".options method=trap rshunt=1e9",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -277,6 +277,12 @@ def report(setup, waves, lock):
         print(f"lock asserted in update cycle {cycle}")
     print(f"locked = {int(locked)}")
     print(f"residual_ps = {max(worst_last) * 1e12:.3f}")
+
+    # supply power of every analog block over the last four update cycles
+    start, stop = updates[UPDATE_CYCLES - 4], updates[UPDATE_CYCLES]
+    inside = (time >= start) & (time <= stop)
+    current = -np.trapezoid(waves["vdd#branch"][inside], time[inside]) / (stop - start)
+    print(f"analog_power_mw = {current * vdd * 1e3:.3f}")
 
 
 def main():

@@ -1,6 +1,7 @@
 * =============================================================================
 * adjuster.sp: rising-edge duty-cycle adjuster, sign-magnitude code
 * =============================================================================
+* Written by tools/adjuster_netlist.py: edit the generator, not this file.
 
 .subckt adjuster inp inn d0 d1 d2 d3 d4 d5 d6 r0 r1 ckp ckn vbn vbp vdd vss
 + cw=0.15f
@@ -80,7 +81,7 @@ Nqn_p  sq_p inn vss vss nmos_lvt l=20n nfin=4    $ trip point near 0.45 V, mid-s
 Nqp_p  sq_p inn vdd vdd pmos_lvt l=20n nfin=8
 
 * first inverter, strong pull-up and starved pull-down
-Npu_p  slow_p sq_p vdd    vdd pmos_lvt l=20n nfin=12   $ 12 fins: charges the bank back to the trip point in 3 ps
+Npu_p  slow_p sq_p vdd    vdd pmos_lvt l=20n nfin=12   $ 12 fins: full bank moves the falling edge 3 ps at tt
 Nsw_p  slow_p sq_p foot_p vss nmos_lvt l=20n nfin=16   $ 16 fins: small drop at the x8 current
 
 * starve legs, x1 x2 x4 x8
@@ -93,7 +94,7 @@ Nld_p  foot_p vbn legd_p vss nmos_lvt l=20n nfin=12   $ 6 x Iref
 Ned_p  legd_p en_d vss vss nmos_lvt l=20n nfin=24
 
 * restoring inverter
-Nrn_p  ckp slow_p vss vss nmos_lvt l=20n nfin=6    $ 6 fins: 10 ps edges into the divider
+Nrn_p  ckp slow_p vss vss nmos_lvt l=20n nfin=6    $ 6 fins: drives the divider clock pair
 Nrp_p  ckp slow_p vdd vdd pmos_lvt l=20n nfin=6
 
 * capacitor bank
@@ -124,8 +125,9 @@ Cb5_p  cap5_p vss {6.4f*cspread-cw}
 
 * bank drivers, make before break
 * A NAND pulls each switch gate down through strong devices and lets it
-* rise through a 1.5 uA limiter, so a switch turns on in 20 ps and off over
-* 0.2 ns (d0) to 1 ns (d5). Dummy gates to even out the ramps were left out
+* rise through a 1.5 uA limiter, so a switch turns on at once and turns off
+* over a ramp estimated at 0.2 ns (d0) to 1 ns (d5) from the gate load and
+* the limiter current. Dummy gates to even out the ramps were left out
 * because a device with drain tied to source made the operating point
 * singular at ff.
 Nlim0_p up0_p vbp vdd vdd pmos_rvt l=100n nfin=1
@@ -172,7 +174,7 @@ Nqn_n  sq_n inp vss vss nmos_lvt l=20n nfin=4    $ trip point near 0.45 V, mid-s
 Nqp_n  sq_n inp vdd vdd pmos_lvt l=20n nfin=8
 
 * first inverter, strong pull-up and starved pull-down
-Npu_n  slow_n sq_n vdd    vdd pmos_lvt l=20n nfin=12   $ 12 fins: charges the bank back to the trip point in 3 ps
+Npu_n  slow_n sq_n vdd    vdd pmos_lvt l=20n nfin=12   $ 12 fins: full bank moves the falling edge 3 ps at tt
 Nsw_n  slow_n sq_n foot_n vss nmos_lvt l=20n nfin=16   $ 16 fins: small drop at the x8 current
 
 * starve legs, x1 x2 x4 x8
@@ -185,7 +187,7 @@ Nld_n  foot_n vbn legd_n vss nmos_lvt l=20n nfin=12   $ 6 x Iref
 Ned_n  legd_n en_d vss vss nmos_lvt l=20n nfin=24
 
 * restoring inverter
-Nrn_n  ckn slow_n vss vss nmos_lvt l=20n nfin=6    $ 6 fins: 10 ps edges into the divider
+Nrn_n  ckn slow_n vss vss nmos_lvt l=20n nfin=6    $ 6 fins: drives the divider clock pair
 Nrp_n  ckn slow_n vdd vdd pmos_lvt l=20n nfin=6
 
 * capacitor bank
@@ -216,8 +218,9 @@ Cb5_n  cap5_n vss {6.4f*cspread-cw}
 
 * bank drivers, make before break
 * A NAND pulls each switch gate down through strong devices and lets it
-* rise through a 1.5 uA limiter, so a switch turns on in 20 ps and off over
-* 0.2 ns (d0) to 1 ns (d5). Dummy gates to even out the ramps were left out
+* rise through a 1.5 uA limiter, so a switch turns on at once and turns off
+* over a ramp estimated at 0.2 ns (d0) to 1 ns (d5) from the gate load and
+* the limiter current. Dummy gates to even out the ramps were left out
 * because a device with drain tied to source made the operating point
 * singular at ff.
 Nlim0_n up0_n vbp vdd vdd pmos_rvt l=100n nfin=1

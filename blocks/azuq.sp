@@ -29,11 +29,10 @@ xgate_q ph_q en1 park out_q vdd vss gate
 xgate_ib ph_ib en2 park out_ib vdd vss gate
 xgate_qb ph_qb en3 park out_qb vdd vss gate
 
-* update clock, with matching loads on the other phases
+* update clock
+* Its 0.5 fF input is not yet matched on Q, Ib and Qb. Three dummy dividers
+* would add 285 devices to every whole-chip run.
 xupdate ph_i upd_clk vdd vss update_divider
-xupdate_q ph_q upd_dummy_q vdd vss update_divider
-xupdate_ib ph_ib upd_dummy_ib vdd vss update_divider
-xupdate_qb ph_qb upd_dummy_qb vdd vss update_divider
 
 * error detector
 xxor ph_i ph_q x xb vdd vss xor

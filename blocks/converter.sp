@@ -55,6 +55,10 @@ Nrap ra amp vdd vdd pmos_lvt l=20n nfin=2      $ restores the amplifier swing
 Nran ra amp vss vss nmos_lvt l=20n nfin=2      $ restores the amplifier swing
 Nrbp rb bmp vdd vdd pmos_lvt l=20n nfin=2      $ as ra
 Nrbn rb bmp vss vss nmos_lvt l=20n nfin=2      $ as ra
+Nxap rb ra vdd vdd pmos_lvt l=20n nfin=1       $ weak, aligns the two crossings
+Nxan rb ra vss vss nmos_lvt l=20n nfin=1       $ weak, aligns the two crossings
+Nxbp ra rb vdd vdd pmos_lvt l=20n nfin=1       $ weak, aligns the two crossings
+Nxbn ra rb vss vss nmos_lvt l=20n nfin=1       $ weak, aligns the two crossings
 
 * -----------------------------------------------------------------------------
 * Delay lines
@@ -103,8 +107,8 @@ Nbcn2 t2b bd t2b vss nmos_lvt l=20n nfin=12    $ bit 2, 4 units below the rail
 Nbcp2 t2q bd t2q vdd pmos_lvt l=20n nfin=12    $ bit 2, 4 units above the rail
 Nbcn1 t1b bd t1b vss nmos_lvt l=20n nfin=6    $ bit 1, 2 units below the rail
 Nbcp1 t1q bd t1q vdd pmos_lvt l=20n nfin=6    $ bit 1, 2 units above the rail
-Nbcn0 t0b bd t0b vss nmos_lvt l=20n nfin=3    $ bit 0, 1 units below the rail
-Nbcp0 t0q bd t0q vdd pmos_lvt l=20n nfin=3    $ bit 0, 1 units above the rail
+Nbcn0 t0b bd t0b vss nmos_lvt l=20n nfin=3    $ bit 0, 1 unit below the rail
+Nbcp0 t0q bd t0q vdd pmos_lvt l=20n nfin=3    $ bit 0, 1 unit above the rail
 Nbp2 lb bd vdd vdd pmos_lvt l=20n nfin=2       $ as line A
 Nbn2 lb bd vss vss nmos_lvt l=20n nfin=2       $ as line A
 * matching load on ra

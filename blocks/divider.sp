@@ -22,13 +22,13 @@ Nshn cknh ckn vss vss nmos_lvt l=20n nfin=2    $ matches the master
 Nmlp ip vbp vdd vdd pmos_lvt l=20n nfin=8      $ 4 x Iref sets swing and slew
 Nmln in vbp vdd vdd pmos_lvt l=20n nfin=8      $ 4 x Iref sets swing and slew
 * sample pair
-Nmip in qn msam vss nmos_lvt l=20n nfin=4      $ pulls 4 x Iref well below vdd
-Nmin ip qp msam vss nmos_lvt l=20n nfin=4      $ pulls 4 x Iref well below vdd
-Nmsw msam ckp vss vss nmos_lvt l=20n nfin=8    $ low drop beside the pair
+Nmip in qn msam vss nmos_lvt l=20n nfin=6      $ outruns the load at ss, full swing
+Nmin ip qp msam vss nmos_lvt l=20n nfin=6      $ outruns the load at ss, full swing
+Nmsw msam ckp vss vss nmos_lvt l=20n nfin=12   $ low drop beside the pair
 * hold pair
-Nmhl in ip mhld vss nmos_lvt l=20n nfin=4      $ regenerates within 10 ps at ss
-Nmhr ip in mhld vss nmos_lvt l=20n nfin=4      $ regenerates within 10 ps at ss
-Nmhw mhld ckph vss vss nmos_lvt l=20n nfin=8   $ low drop beside the pair
+Nmhl in ip mhld vss nmos_lvt l=20n nfin=6      $ outruns the load at ss, full swing
+Nmhr ip in mhld vss nmos_lvt l=20n nfin=6      $ outruns the load at ss, full swing
+Nmhw mhld ckph vss vss nmos_lvt l=20n nfin=12  $ low drop beside the pair
 
 * -----------------------------------------------------------------------------
 * Slave latch, samples (ip, in) while ckn is high
@@ -37,20 +37,20 @@ Nmhw mhld ckph vss vss nmos_lvt l=20n nfin=8   $ low drop beside the pair
 Nslp qp vbp vdd vdd pmos_lvt l=20n nfin=8      $ as the master
 Nsln qn vbp vdd vdd pmos_lvt l=20n nfin=8      $ as the master
 * sample pair
-Nsip qn ip ssam vss nmos_lvt l=20n nfin=4      $ as the master
-Nsin qp in ssam vss nmos_lvt l=20n nfin=4      $ as the master
-Nssw ssam ckn vss vss nmos_lvt l=20n nfin=8    $ as the master
+Nsip qn ip ssam vss nmos_lvt l=20n nfin=6      $ as the master
+Nsin qp in ssam vss nmos_lvt l=20n nfin=6      $ as the master
+Nssw ssam ckn vss vss nmos_lvt l=20n nfin=12   $ as the master
 * hold pair
-Nshl qn qp shld vss nmos_lvt l=20n nfin=4      $ as the master
-Nshr qp qn shld vss nmos_lvt l=20n nfin=4      $ as the master
-Nshw shld cknh vss vss nmos_lvt l=20n nfin=8   $ as the master
+Nshl qn qp shld vss nmos_lvt l=20n nfin=6      $ as the master
+Nshr qp qn shld vss nmos_lvt l=20n nfin=6      $ as the master
+Nshw shld cknh vss vss nmos_lvt l=20n nfin=12  $ as the master
 
 * -----------------------------------------------------------------------------
 * Start-up
 * -----------------------------------------------------------------------------
-* A noiseless simulator can hold the ring on its balanced state for ever, so
-* one off device leaks a few hundred pA from qn to break the tie. It adds
-* 0.01 fF to one node, which is far below the quadrature budget.
+* A noiseless simulator can hold the ring on its balanced state for ever,
+* so one off device leaks a little current from qn to break the tie. It adds
+* 0.01 fF to one node, far below the quadrature budget.
 Nstart qn vss vss vss nmos_lvt l=20n nfin=1     $ off, leakage only
 
 * -----------------------------------------------------------------------------

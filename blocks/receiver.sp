@@ -11,7 +11,7 @@ Np1 mid in  vdd vdd pmos_lvt l=20n nfin=4    $ equal fins put the trip point nea
 * output stage
 * The low level carries the CG current of the balun, so the pull-down is
 * twice the pull-up to keep that level under 10% of vdd at ss.
-Nn2 out mid vss vss nmos_lvt l=20n nfin=20   $ 20 fins: 25 mV at 100 uA of CG current
+Nn2 out mid vss vss nmos_lvt l=20n nfin=20   $ 20 fins: halves the low level under the CG current
 Np2 out mid vdd vdd pmos_lvt l=20n nfin=10   $ 10 fins: under 10 ps rise into the balun at ss
 
 * wire load

@@ -97,6 +97,23 @@ module azuq_ctrl #(
         .freq_count  (freq_count)
     );
 
+    // The count is trusted once the update clock has been active for 256
+    // reference cycles, because a window that began before the clock started
+    // reads low and would pass a range that is too fine.
+    logic [8:0]  active_age;
+    logic        freq_valid;
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            active_age <= 9'd0;
+        else if (park)
+            active_age <= 9'd0;
+        else if (!active_age[8])
+            active_age <= active_age + 9'd1;
+    end
+
+    assign freq_valid = active_age[8];
+
     logic        cal_request;
     logic        preset_valid;
     logic [1:0]  gear_force;
@@ -195,6 +212,17 @@ module azuq_ctrl #(
                  settle_upd, enable_mask_upd})
     );
 
+    // The count changes once per 128 reference cycles, and the sequencer takes
+    // it only after two equal samples.
+    logic [9:0]  freq_upd;
+
+    azuq_sync #(.WIDTH(10)) freq_sync (
+        .clk   (upd_clk),
+        .rst_n (upd_rst_n),
+        .d     ({freq_valid, freq_count}),
+        .q     (freq_upd)
+    );
+
     azuq_seq #(
         .RESET_CODE_S (RESET_S),
         .RESET_RANGE  (2'(RESET_RANGE)),
@@ -213,6 +241,8 @@ module azuq_ctrl #(
         .preset_range   (preset_range),
         .preset_trim    (preset_trim),
         .loss_toggle    (loss_toggle_upd),
+        .freq_valid     (freq_upd[9]),
+        .freq_count     (freq_upd[8:0]),
         .s              (s),
         .range          (range),
         .trim           (trim),

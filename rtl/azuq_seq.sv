@@ -22,6 +22,8 @@ module azuq_seq #(
     input  logic [1:0]  preset_range,
     input  logic [15:0] preset_trim,
     input  logic        loss_toggle,
+    input  logic        freq_valid,
+    input  logic [8:0]  freq_count,
 
     // Analog controls, trims packed {qb, ib, q, i}
     output logic [6:0]  s,
@@ -62,12 +64,23 @@ module azuq_seq #(
     localparam logic [4:0] VOTE_UP   = 5'b01000;
     localparam logic [4:0] VOTE_DOWN = 5'b11000;
 
+    // A range reaches when its 63 codes cover 22.1 ps. The vhi and vlo
+    // crossings lie 0.0576 T_out / 2 apart and T_out = 40 ns / F, so with N
+    // codes between them that is N x F <= 63 x 0.0288 x 40000 / 22.1 = 3283.98.
+    localparam logic [15:0] REACH_PRODUCT = 16'd3283;
+
+    // The crossing search tries odd codes only, starting at s = +1. That saves
+    // one step and still places the crossing within one code.
+    localparam logic [6:0] CROSS_START = 7'd1;
+
     typedef enum logic [2:0] {
         CAL_TRIM,
-        CAL_DIRECTION,
-        CAL_RANGE,
-        CAL_ADJUST,
         CAL_CHECK,
+        CAL_HIGH,
+        CAL_WAIT,
+        CAL_LOW,
+        CAL_REACH,
+        CAL_ADJUST,
         TRACK
     } state_t;
 
@@ -123,8 +136,8 @@ module azuq_seq #(
     logic        first_sample;
     logic [1:0]  cal_step;
     logic [2:0]  sar_bit;
-    logic        search_down;
     logic [1:0]  check_target;
+    logic [6:0]  high_middle;
 
     logic [3:0]  trim_code [4];
     logic        prev_up;
@@ -182,6 +195,71 @@ module azuq_seq #(
     assign start_tracking    = ~cal_event & (preset_event | (loss_event & cal_valid));
 
     // -------------------------------------------------------------------------
+    // Frequency count and reach limit
+    // -------------------------------------------------------------------------
+
+    logic [9:0]  freq_last;
+    logic [8:0]  freq;
+    logic        freq_known;
+
+    logic [2:0]  divide_bit;
+    logic [8:0]  divide_freq;
+    logic        divide_known;
+    logic [15:0] divide_sum;
+    logic [15:0] divide_trial;
+    logic        divide_keep;
+    logic [6:0]  divide_quotient;
+    logic [6:0]  divide_next;
+    logic [6:0]  span_limit;
+    logic        span_ready;
+    logic        span_usable;
+
+    assign divide_trial = divide_sum + ({7'd0, divide_freq} << divide_bit);
+    assign divide_keep  = divide_trial <= REACH_PRODUCT;
+    assign divide_next  = divide_keep ? (divide_quotient | (7'd1 << divide_bit)) : divide_quotient;
+    assign span_usable  = span_ready && freq_known;
+
+    // The count is quasi-static, so two equal synchronised samples make a
+    // clean word. The limit N <= 3283 / F is then rebuilt every eight cycles
+    // by a shift-and-compare loop.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            freq_last       <= 10'd0;
+            freq            <= 9'd0;
+            freq_known      <= 1'b0;
+            divide_bit      <= 3'd7;
+            divide_freq     <= 9'd0;
+            divide_known    <= 1'b0;
+            divide_sum      <= 16'd0;
+            divide_quotient <= 7'd0;
+            span_limit      <= 7'd0;
+            span_ready      <= 1'b0;
+        end else begin
+            freq_last <= {freq_valid, freq_count};
+            if ({freq_valid, freq_count} == freq_last) begin
+                freq       <= freq_count;
+                freq_known <= freq_valid;
+            end
+
+            divide_bit <= divide_bit - 3'd1;
+            if (divide_bit == 3'd7) begin
+                divide_freq     <= freq;
+                divide_known    <= freq_known;
+                divide_sum      <= 16'd0;
+                divide_quotient <= 7'd0;
+            end else begin
+                if (divide_keep)
+                    divide_sum <= divide_trial;
+                divide_quotient <= divide_next;
+                if (divide_bit == 3'd0) begin
+                    span_limit <= divide_next;
+                    span_ready <= divide_known;
+                end
+            end
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Calibration arithmetic
     // -------------------------------------------------------------------------
 
@@ -196,6 +274,10 @@ module azuq_seq #(
     logic [1:0] next_index;
     logic       adjust_fail;
     logic       check_fail;
+    logic [6:0] cross_middle;
+    logic       high_found;
+    logic [6:0] low_point;
+    logic [6:0] low_point_waited;
 
     assign trim_index      = trim_of_step(cal_step);
     assign next_index      = trim_of_step(cal_step + 2'd1);
@@ -208,6 +290,16 @@ module azuq_seq #(
     assign s_final         = s_of_offset(offset_kept);
     assign adjust_fail     = (s_final == S_MAX && too_low) || (s_final == S_MIN && too_high);
     assign check_fail      = trim_code[check_target] == 4'd0 && too_high;
+
+    // Offset codes u = s + 64 of the vhi crossing and the vlo test point
+    function automatic logic [6:0] low_point_of(input logic [6:0] middle, input logic [6:0] span);
+        low_point_of = (middle > span) ? middle - span : 7'd1;
+    endfunction
+
+    assign cross_middle     = offset_kept + 7'd1;
+    assign high_found       = offset_kept != 7'd127;
+    assign low_point        = low_point_of(cross_middle, span_limit);
+    assign low_point_waited = low_point_of(high_middle, span_limit);
 
     // -------------------------------------------------------------------------
     // Tracking arithmetic
@@ -276,8 +368,8 @@ module azuq_seq #(
             first_sample      <= 1'b0;
             cal_step          <= 2'd0;
             sar_bit           <= 3'd3;
-            search_down       <= 1'b0;
             check_target      <= 2'd0;
+            high_middle       <= 7'd0;
             s                 <= PRESET_VALID ? RESET_CODE_S : 7'd0;
             range             <= PRESET_VALID ? RESET_RANGE : 2'd3;
             trim_code[0]      <= PRESET_VALID ? RESET_TRIM[3:0] : 4'd8;
@@ -371,6 +463,13 @@ module azuq_seq #(
                 slow_last_up   <= 1'b0;
                 slow_last_down <= 1'b0;
 
+            end else if (state == CAL_WAIT) begin
+                if (span_usable) begin
+                    state <= CAL_LOW;
+                    sel   <= SEL_LOW;
+                    s     <= s_of_offset(low_point_waited);
+                end
+
             end else if (!capture_first && !capture_second) begin
                 slot <= slot + 5'd1;
 
@@ -400,8 +499,11 @@ module azuq_seq #(
                                 state        <= CAL_CHECK;
                                 check_target <= trim_index;
                             end else if (cal_step == 2'd3) begin
-                                state <= CAL_DIRECTION;
-                                sel   <= SEL_QUAD;
+                                state   <= CAL_HIGH;
+                                sel     <= SEL_HIGH;
+                                range   <= 2'd3;
+                                s       <= CROSS_START;
+                                sar_bit <= 3'd6;
                             end else begin
                                 cal_step              <= cal_step + 2'd1;
                                 sar_bit               <= 3'd3;
@@ -411,28 +513,69 @@ module azuq_seq #(
                         end
                     end
 
-                    // Sign of the quadrature error at s = 0
-                    CAL_DIRECTION: begin
-                        if (too_high || too_low) begin
-                            state       <= CAL_RANGE;
-                            search_down <= too_high;
-                            s           <= too_high ? S_MIN : S_MAX;
+                    // Six-step search of the vhi crossing
+                    CAL_HIGH: begin
+                        if (sar_bit != 3'd1) begin
+                            s       <= s_of_offset(offset_kept | offset_next_bit);
+                            sar_bit <= sar_bit - 3'd1;
                         end else begin
-                            state   <= CAL_ADJUST;
-                            sar_bit <= 3'd6;
-                            s       <= 7'd0;
+                            high_middle <= cross_middle;
+                            // s = +63 was the last trial, so a crossing above
+                            // it is known without a check.
+                            if (!high_found && range != 2'd0) begin
+                                range   <= range - 2'd1;
+                                s       <= CROSS_START;
+                                sar_bit <= 3'd6;
+                            end else if (!high_found) begin
+                                cal_fail <= 1'b1;
+                                state    <= CAL_ADJUST;
+                                sel      <= SEL_QUAD;
+                                s        <= 7'd0;
+                                sar_bit  <= 3'd6;
+                            end else if (span_usable) begin
+                                state <= CAL_LOW;
+                                sel   <= SEL_LOW;
+                                s     <= s_of_offset(low_point);
+                            end else begin
+                                state <= CAL_WAIT;
+                            end
                         end
                     end
 
-                    // Finest range whose full scale reverses the error
-                    CAL_RANGE: begin
-                        if ((search_down ? too_high : too_low) && range != 2'd0) begin
-                            range <= range - 2'd1;
-                        end else begin
+                    // One test at the vlo side of the allowed span
+                    CAL_LOW: begin
+                        if (!too_high) begin
                             state   <= CAL_ADJUST;
-                            sar_bit <= 3'd6;
+                            sel     <= SEL_QUAD;
                             s       <= 7'd0;
+                            sar_bit <= 3'd6;
+                        end else if (range != 2'd0) begin
+                            state   <= CAL_HIGH;
+                            sel     <= SEL_HIGH;
+                            range   <= range - 2'd1;
+                            s       <= CROSS_START;
+                            sar_bit <= 3'd6;
+                        end else if (s != S_MIN) begin
+                            state <= CAL_REACH;
+                            s     <= S_MIN;
+                        end else begin
+                            cal_fail <= 1'b1;
+                            state    <= CAL_ADJUST;
+                            sel      <= SEL_QUAD;
+                            s        <= 7'd0;
+                            sar_bit  <= 3'd6;
                         end
+                    end
+
+                    // No range reaches, so the coarsest is kept if its vlo
+                    // crossing lies within the code.
+                    CAL_REACH: begin
+                        if (too_high)
+                            cal_fail <= 1'b1;
+                        state   <= CAL_ADJUST;
+                        sel     <= SEL_QUAD;
+                        s       <= 7'd0;
+                        sar_bit <= 3'd6;
                     end
 
                     // Seven-step search of the adjuster code
@@ -464,8 +607,11 @@ module azuq_seq #(
                         if (check_fail)
                             cal_fail <= 1'b1;
                         if (cal_step == 2'd3) begin
-                            state <= CAL_DIRECTION;
-                            sel   <= SEL_QUAD;
+                            state   <= CAL_HIGH;
+                            sel     <= SEL_HIGH;
+                            range   <= 2'd3;
+                            s       <= CROSS_START;
+                            sar_bit <= 3'd6;
                         end else begin
                             state                 <= CAL_TRIM;
                             cal_step              <= cal_step + 2'd1;

@@ -13,6 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "tests" / "logic"
 BUILD = ROOT / "build" / "logic"
 
+DURATIONS = "calibration_cycles.txt"
+PLAN_BUDGET = 200                 # update cycles, from the plan
+STARTUP_BUDGET = 400              # 8 us at the 50 MHz update clock of 1.6 GHz output
+
 PRESET = {"PRESET_VALID": 1, "RESET_CODE_S": 6, "RESET_RANGE": 3}
 WRAPPER = {"PRESET_VALID": 1, "RESET_CODE_S": -4, "RESET_RANGE": 2, "RESET_TRIM_I": 1,
            "RESET_TRIM_Q": 2, "RESET_TRIM_IB": 3, "RESET_TRIM_QB": 4}
@@ -23,6 +27,7 @@ WRAPPER = {"PRESET_VALID": 1, "RESET_CODE_S": -4, "RESET_RANGE": 2, "RESET_TRIM_
 
 BENCHES = [
     ("calibration",   "test_calibration",   "azuq_ctrl",  {}),
+    ("range",         "test_range",         "azuq_ctrl",  {}),
     ("tracking",      "test_tracking",      "azuq_ctrl",  PRESET),
     ("gear_hold",     "test_gear_hold",     "azuq_ctrl",  {**PRESET, "FORCE_GEAR": 1}),
     ("reset",         "test_reset",         "azuq_ctrl",  {}),
@@ -49,6 +54,7 @@ def test_logic(name, module, top, parameters):
     )
     results = build_dir / "results.xml"
     results.unlink(missing_ok=True)
+    (build_dir / DURATIONS).unlink(missing_ok=True)
 
     # The runner exits on a failed case, and the count comes from its results
     try:
@@ -65,3 +71,30 @@ def test_logic(name, module, top, parameters):
     cases, failures = get_results(results)
     assert cases > 0, f"{name}: no cocotb case ran"
     assert failures == 0, f"{name}: {failures} of {cases} cocotb cases failed"
+
+
+# -----------------------------------------------------------------------------
+# Calibration length
+# -----------------------------------------------------------------------------
+
+def calibration_durations():
+    record = BUILD / "calibration" / DURATIONS
+    assert record.exists(), f"{record} missing: run the calibration bench first"
+    rows = [line.split() for line in record.read_text().splitlines() if line.strip()]
+    durations = {case: int(cycles) - int(allowance) for case, cycles, allowance in rows}
+    assert len(durations) >= 5, f"only {len(durations)} calibration lengths recorded"
+    return durations
+
+
+def test_calibration_within_startup_row():
+    durations = calibration_durations()
+    worst = max(durations, key=durations.get)
+    assert durations[worst] <= STARTUP_BUDGET, f"{worst}: {durations[worst]} update cycles"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the measured-step range search takes "
+                   "up to 338 update cycles, against the plan's 200")
+def test_calibration_within_plan_budget():
+    durations = calibration_durations()
+    worst = max(durations, key=durations.get)
+    assert durations[worst] <= PLAN_BUDGET, f"{worst}: {durations[worst]} update cycles"

@@ -16,7 +16,11 @@ from cocotb.utils import get_sim_time
 # each range code, so range 3 has the finest step.
 ADJUSTER_STEP_PS = {0: 2.0, 1: 1.0, 2: 0.5, 3: 0.25}
 TRIM_STEP_PCT = 0.3
-WINDOW_PS = 4.5
+
+# Ladder taps at vdd x (0.5 +- 0.0288) read as spacing error, per output period
+WINDOW_FRACTION = 0.0288 / 2
+OUTPUT_PERIOD_PS = 312.5
+UPDATE_DIVISION = 32
 
 
 def signed_code(code):
@@ -28,17 +32,30 @@ class AnalogPath:
     """Quadrature spacing and duty cycles seen by the comparator."""
 
     def __init__(self, spacing_error_ps=0.0, duty_pct=(50.0, 50.0, 50.0, 50.0),
-                 offset_ps=0.05, offset_pct=0.02):
+                 offset_ps=0.05, offset_pct=0.02, step_ps=None, input_duty_pct=50.0):
         self.spacing_error_ps = spacing_error_ps
         self.duty_pct = list(duty_pct)
         self.offset_ps = offset_ps
         self.offset_pct = offset_pct
+        self.step_ps = dict(step_ps or ADJUSTER_STEP_PS)
+        self.input_duty_pct = input_duty_pct
+        self.output_period_ps = OUTPUT_PERIOD_PS
+
+    @property
+    def window_ps(self):
+        return WINDOW_FRACTION * self.output_period_ps
+
+    @property
+    def total_error_ps(self):
+        """Static skew plus the input high time beyond half its period."""
+        input_period_ps = self.output_period_ps / 2
+        return self.spacing_error_ps + (self.input_duty_pct - 50.0) / 100.0 * input_period_ps
 
     def null_s(self, range_code):
-        return -self.spacing_error_ps / ADJUSTER_STEP_PS[range_code]
+        return -self.total_error_ps / self.step_ps[range_code]
 
     def spacing_ps(self, code, range_code):
-        return self.spacing_error_ps + ADJUSTER_STEP_PS[range_code] * signed_code(code)
+        return self.total_error_ps + self.step_ps[range_code] * signed_code(code)
 
     def duty(self, index, trim):
         return self.duty_pct[index] + TRIM_STEP_PCT * (trim - 8)
@@ -59,9 +76,9 @@ class AnalogPath:
         elif sel == 4:
             difference, offset = duty[1] - duty[0], self.offset_pct
         elif sel == 5:
-            difference = error - WINDOW_PS
+            difference = error - self.window_ps
         elif sel == 6:
-            difference = error + WINDOW_PS
+            difference = error + self.window_ps
         else:
             difference = 0.0
         if swap:
@@ -207,7 +224,12 @@ _running_tasks = []
 
 
 async def start(dut, path, upd_period_ps=10000, upd_phase_ps=3000, upd_jitter_ps=0):
-    """Reset the controller and start both clocks and the comparator."""
+    """Reset the controller and start both clocks and the comparator.
+
+    The update clock is the I phase divided by 32, so its period also sets
+    the output period of the path.
+    """
+    path.output_period_ps = upd_period_ps / UPDATE_DIVISION
     while _running_tasks:
         _running_tasks.pop().cancel()
     await Timer(1, unit="ns")

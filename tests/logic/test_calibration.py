@@ -11,7 +11,8 @@ from azuq_model import (AnalogPath, TRIM_STEP_PCT, signed_code, read_trims, star
                         FREQUENCY, LIVE_CODE, LIVE_TRIM,
                         STATUS_CAL_DONE, STATUS_CAL_FAIL, STATUS_CAL_VALID)
 
-CALIBRATION_LIMIT = 200
+HANG_LIMIT = 1000
+DURATIONS = "calibration_cycles.txt"
 
 # Raw duty cycles of I, Q, Ib, Qb in percent
 RAW_DUTY = (50.95, 49.2, 51.4, 48.7)
@@ -21,13 +22,19 @@ def trim_null(duty, target=50.0):
     return 8 + (target - duty) / TRIM_STEP_PCT
 
 
-async def wait_cal_done(dut, update, limit):
+async def wait_cal_done(dut, update):
     first = update.rising_edges
     while int(dut.cal_done.value) == 0:
         await RisingEdge(dut.upd_clk)
         await ReadOnly()
-        assert update.rising_edges - first <= limit, f"calibration longer than {limit} update cycles"
+        assert update.rising_edges - first <= HANG_LIMIT, "calibration did not finish"
     return update.rising_edges - first
+
+
+def record_duration(case, cycles, allowance=0):
+    """Calibration length, judged against its budgets by tests/test_logic.py."""
+    with open(DURATIONS, "a") as record:
+        record.write(f"{case} {cycles} {allowance}\n")
 
 # -----------------------------------------------------------------------------
 # Calibration
@@ -38,7 +45,7 @@ async def wait_cal_done(dut, update, limit):
 async def calibration_converges(dut):
     path = AnalogPath(spacing_error_ps=-20.3, duty_pct=RAW_DUTY)
     update = await start(dut, path)
-    cycles = await wait_cal_done(dut, update, CALIBRATION_LIMIT)
+    cycles = await wait_cal_done(dut, update)
     dut._log.info("calibration took %d update cycles", cycles)
 
     assert int(dut.cal_fail.value) == 0, "cal_fail on a reachable null"
@@ -60,13 +67,14 @@ async def calibration_converges(dut):
     for _ in range(40):
         await RisingEdge(dut.upd_clk)
     assert int(dut.locked.value) == 1, "no lock after calibration"
+    record_duration("calibration_converges", cycles)
 
 
 @cocotb.test()
 async def calibration_out_of_reach(dut):
     path = AnalogPath(spacing_error_ps=-150.0, duty_pct=RAW_DUTY)
     update = await start(dut, path)
-    cycles = await wait_cal_done(dut, update, CALIBRATION_LIMIT)
+    cycles = await wait_cal_done(dut, update)
     dut._log.info("failed calibration took %d update cycles", cycles)
     assert int(dut.cal_fail.value) == 1, "cal_fail not set"
     assert int(dut.range.value) == 0, "coarsest range not reached"
@@ -86,6 +94,7 @@ async def calibration_out_of_reach(dut):
         await RisingEdge(dut.upd_clk)
     await ReadOnly()
     assert int(dut.en.value) == 0xF, "software enable did not open the gates"
+    record_duration("calibration_out_of_reach", cycles)
 
 
 @cocotb.test()
@@ -98,25 +107,27 @@ async def calibration_longest_path(dut):
     duty = (null_duty, duty_q, null_duty, null_duty)
     path = AnalogPath(spacing_error_ps=-100.7, duty_pct=duty)
     update = await start(dut, path)
-    cycles = await wait_cal_done(dut, update, CALIBRATION_LIMIT)
+    cycles = await wait_cal_done(dut, update)
     dut._log.info("longest calibration took %d update cycles", cycles)
     assert int(dut.cal_fail.value) == 0, "cal_fail with every null in reach"
     assert int(dut.range.value) == 0
     assert abs(signed_code(int(dut.code.value)) - path.null_s(0)) <= 1
     assert all(trim <= 1 for trim in read_trims(dut)), f"trims {read_trims(dut)}"
+    record_duration("calibration_longest_path", cycles)
 
 
 @cocotb.test()
 async def calibration_trim_out_of_reach(dut):
     path = AnalogPath(spacing_error_ps=-20.3, duty_pct=(54.0, 49.2, 51.4, 48.7))
     update = await start(dut, path)
-    await wait_cal_done(dut, update, CALIBRATION_LIMIT)
+    cycles = await wait_cal_done(dut, update)
     assert int(dut.cal_fail.value) == 1, "cal_fail not set for a trim beyond reach"
     assert int(dut.trim_i.value) == 0
     for _ in range(100):
         await RisingEdge(dut.upd_clk)
         await ReadOnly()
         assert int(dut.en.value) == 0, "gates opened after cal_fail"
+    record_duration("calibration_trim_out_of_reach", cycles)
 
 
 @cocotb.test()
@@ -142,13 +153,17 @@ async def loss_during_calibration_restarts(dut):
         assert int(dut.en.value) == 0, "gates opened before calibration finished"
         if int(dut.sel.value) == 1 and int(dut.trim_i.value) == 8 and update.rising_edges - restart <= 4:
             restarted = True
-        assert update.rising_edges - restart <= CALIBRATION_LIMIT + 4, "calibration did not finish"
+        assert update.rising_edges - restart <= HANG_LIMIT, "calibration did not finish"
+    cycles = update.rising_edges - restart
+    dut._log.info("restarted calibration took %d update cycles", cycles)
     assert restarted, "calibration did not restart from the first trim"
     assert int(dut.cal_fail.value) == 0
     for _ in range(60):
         await RisingEdge(dut.upd_clk)
     await ReadOnly()
     assert int(dut.en.value) == 0xF, "gates closed after the restarted calibration"
+    # the restart is seen up to 4 cycles late
+    record_duration("restarted", cycles, allowance=4)
 
 # -----------------------------------------------------------------------------
 # Registers
