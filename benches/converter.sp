@@ -36,13 +36,13 @@ xconv_q  qp qn t0 t1 t2 t3 ph_q  vdd_ring 0 converter
 xconv_qb qn qp t0 t1 t2 t3 ph_qb vdd_ring 0 converter
 
 * loads
-ven  en   0 {vdd}
-xgate ph_i en 0 out vdd_ring 0 gate
-cout  out   0 {10f*cspread}
-cph_i ph_i  0 {2f*cspread}
-cph_ib ph_ib 0 {3f*cspread}
-cph_q  ph_q  0 {3f*cspread}
-cph_qb ph_qb 0 {3f*cspread}
+ven    en    0   {vdd}
+xgate  ph_i  en  0 out vdd_ring 0 gate
+cout   out   0   {10f*cspread}
+cph_i  ph_i  0   {2f*cspread}
+cph_ib ph_ib 0   {3f*cspread}
+cph_q  ph_q  0   {3f*cspread}
+cph_qb ph_qb 0   {3f*cspread}
 
 .options method=trap
 

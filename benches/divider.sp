@@ -8,14 +8,15 @@ divider frequency, I/Q spacing, swing and current at 6.4 and 3.2 GHz input
 * -----------------------------------------------------------------------------
 .param period=312.5p
 
-* The divider and converter supplies ramp up from zero, so their part of the
-* operating point is trivial. Their balanced, high-gain states otherwise
-* stall the operating point at some corners.
-vsup  vdd      0  {vdd}
-vdiv  vdd_div  0  pwl(0 0 100p {vdd})
-vconv vdd_conv 0  pwl(0 0 100p {vdd})
-vclk  src     0  pulse(0 {vdd} 50p 15p 15p {period/2-15p} {period})
-rsrc  src     clkin 50
+* The divider has a supply of its own for the current figure. The divider
+* and converter supplies ramp up from zero, so their part of the operating
+* point is trivial. Their balanced, high-gain states otherwise stall the
+* operating point at some corners.
+vsup  vdd      0      {vdd}
+vdiv  vdd_div  0      pwl(0 0 100p {vdd})
+vconv vdd_conv 0      pwl(0 0 100p {vdd})
+vclk  src      0      pulse(0 {vdd} 50p 15p 15p {period/2-15p} {period})
+rsrc  src      clkin  50
 
 xbias     vbn vbp vdd 0 bias
 xreceiver clkin rx vdd 0 receiver
@@ -23,7 +24,7 @@ xbalun    rx bp bn vbn vdd 0 balun
 xadjuster bp bn 0 0 0 0 0 0 0 0 0 ckp ckn vbn vbp vdd 0 adjuster
 xdivider  ckp ckn ip in qp qn vbp vdd_div 0 divider
 
-* converters at mid-scale trim, each with a gate-sized load
+* converters at mid-scale trim, each loaded by its gate, XOR and divider taps
 vtrim trim 0 {vdd}
 xconv_i  ip in 0 0 0 trim ph_i  vdd_conv 0 converter
 xconv_ib in ip 0 0 0 trim ph_ib vdd_conv 0 converter
@@ -50,6 +51,8 @@ foreach input 156.25p 312.5p
   let settle = 8*input_period
   let stop = 16*input_period
   tran 0.5p $&stop
+
+  * vectors start afresh in each new plot
   let input_period = $input
   let settle = 8*input_period
   let di = v(ip) - v(in)

@@ -13,19 +13,20 @@ gate enable, disable and park at 3.2 GHz through a real converter
 .param t0={lag+50p}
 
 * The supply ramps up from zero so that the operating point is the trivial
-* one. The latches and converters otherwise sit on balanced, high-gain
-* states that stall the operating point at some corners.
-vsup vdd 0 pwl(0 0 100p {vdd})
-vcp  srcp 0 pulse(0.25 {vdd} 50p 20p 20p {period/2-20p} {period})
-vcn  srcn 0 pulse({vdd} 0.25 50p 20p 20p {period/2-20p} {period})
-rcp  srcp inp 100
-rcn  srcn inn 100
-vtrim trim 0 {vdd}
+* one. The converter otherwise sits on a balanced, high-gain state that can
+* stall the operating point.
+vsup  vdd  0    pwl(0 0 100p {vdd})
+vcp   srcp 0    pulse(0.25 {vdd} 50p 20p 20p {period/2-20p} {period})
+vcn   srcn 0    pulse({vdd} 0.25 50p 20p 20p {period/2-20p} {period})
+rcp   srcp inp  100
+rcn   srcn inn  100
+vtrim trim 0    {vdd}
 xconv inp inn 0 0 0 trim clk vdd 0 converter
-cclk  clk 0 {2f*cspread}
 
-xdut clk en park out vdd 0 gate
-cout out 0 {10f*cspread}
+* XOR and update-divider taps on the clock, serialiser on the output
+cclk  clk  0    {2f*cspread}
+xdut  clk en park out vdd 0 gate
+cout  out  0    {10f*cspread}
 
 * control events, 20 ps edges, times in clock periods after the first edge
 vpark park 0 pwl(0 {vdd}
@@ -46,9 +47,11 @@ ven en 0 pwl(0 0
 * Runs
 * -----------------------------------------------------------------------------
 * Cycle k runs from the k-th clock rising edge after 0.2 ns. The expected
-* list marks the cycles that must carry a whole output pulse, and the output
-* must stay low from 0.72 to 1.02 periods into every cycle. Cycle 19 is cut
-* short by park and only its fall is used.
+* list marks the cycles that must carry a whole output pulse (1), and the
+* output must stay low from 0.72 to 1.02 periods into every cycle. An enable
+* edge 30 ps ahead of a clock edge may be taken at that edge or at the next,
+* so cycles 8 and 10 may carry a pulse or not (2), but never a short one.
+* Cycle 19 is cut short by park and only its fall is used.
 .control
 let period = 312.5e-12
 tran 0.5p 0.6n

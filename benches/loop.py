@@ -122,28 +122,43 @@ def chain_run(setup, value):
     return {name: run.figures[name] for name in AVERAGE_NODES}
 
 
-def find_lock_code(setup):
-    """Bisect s for the sign change of XOR less XNOR, then interpolate.
+def find_lock_code(setup, runs=8):
+    """Adjacent values of s whose XOR less XNOR readings change sign.
 
-    s > 0 lengthens the I-to-Q spacing, so the XOR average grows with s.
+    s > 0 lengthens the I-to-Q spacing, so the reading grows with s. Secant
+    steps from s = 0 and s = +-16 find the pair in four runs when the
+    adjuster is near linear.
     """
     readings = {}
 
     def error(value):
         if value not in readings:
+            if len(readings) == runs:
+                raise RuntimeError(f"no lock code within {runs} chain runs: {sorted(readings)}")
             readings[value] = chain_run(setup, value)
         return readings[value]["avg_x"] - readings[value]["avg_xb"]
 
-    low, high = -63, 63
-    if error(low) > 0 or error(high) < 0:
-        raise RuntimeError(f"no lock code in -63..63 on range {RANGE}: "
-                           f"error {error(low):+.4f} V at -63, {error(high):+.4f} V at +63")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if error(middle) > 0:
-            high = middle
+    low, high = None, None
+    probes = [0, -16 if error(0) > 0 else 16]
+    while True:
+        for value in probes:
+            if error(value) > 0 and (high is None or value < high):
+                high = value
+            if error(value) <= 0 and (low is None or value > low):
+                low = value
+        if low is not None and high is not None and high - low == 1:
+            break
+        if low is not None and high is not None:
+            estimate = low + (high - low) * -error(low) / (error(high) - error(low))
         else:
-            low = middle
+            near, far = sorted(readings, key=lambda value: abs(error(value)))[:2]
+            estimate = near - error(near) * (far - near) / (error(far) - error(near))
+        base = min(max(math.floor(estimate), -63), 62)
+        probes = [value for value in (base, base + 1) if value not in readings]
+        if not probes:
+            raise RuntimeError(f"lock code search stalled near s = {estimate:.2f}")
+        if low is not None and high is not None:
+            probes = [value for value in probes if low < value < high] or probes
     fraction = -error(low) / (error(high) - error(low))
     return low + fraction, readings
 

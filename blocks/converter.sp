@@ -72,30 +72,30 @@ Nxbn ra rb vss vss nmos_lvt l=20n nfin=1       $ weak, aligns the two crossings
 * line A
 Nap1 ad rb vdd vdd pmos_lvt l=20n nfin=2       $ sets the delay per unit of bank
 Nan1 ad rb vss vss nmos_lvt l=20n nfin=2       $ sets the delay per unit of bank
-Naqp3 aq3 vss vdd vdd pmos_lvt l=20n nfin=4   $ replica of the bit 3 driver
-Naqn3 aq3 vss vss vss nmos_lvt l=20n nfin=4   $ replica of the bit 3 driver
-Nabp3 ab3 vdd vdd vdd pmos_lvt l=20n nfin=4   $ replica of the bit 3 driver
-Nabn3 ab3 vdd vss vss nmos_lvt l=20n nfin=4   $ replica of the bit 3 driver
-Nacn3 ab3 ad ab3 vss nmos_lvt l=20n nfin=24   $ replica of bit 3, set
-Nacp3 aq3 ad aq3 vdd pmos_lvt l=20n nfin=24   $ replica of bit 3, set
-Naqp2 aq2 vdd vdd vdd pmos_lvt l=20n nfin=2   $ replica of the bit 2 driver
-Naqn2 aq2 vdd vss vss nmos_lvt l=20n nfin=2   $ replica of the bit 2 driver
-Nabp2 ab2 vss vdd vdd pmos_lvt l=20n nfin=2   $ replica of the bit 2 driver
-Nabn2 ab2 vss vss vss nmos_lvt l=20n nfin=2   $ replica of the bit 2 driver
-Nacn2 ab2 ad ab2 vss nmos_lvt l=20n nfin=12   $ replica of bit 2, clear
-Nacp2 aq2 ad aq2 vdd pmos_lvt l=20n nfin=12   $ replica of bit 2, clear
-Naqp1 aq1 vdd vdd vdd pmos_lvt l=20n nfin=1   $ replica of the bit 1 driver
-Naqn1 aq1 vdd vss vss nmos_lvt l=20n nfin=1   $ replica of the bit 1 driver
-Nabp1 ab1 vss vdd vdd pmos_lvt l=20n nfin=1   $ replica of the bit 1 driver
-Nabn1 ab1 vss vss vss nmos_lvt l=20n nfin=1   $ replica of the bit 1 driver
-Nacn1 ab1 ad ab1 vss nmos_lvt l=20n nfin=6   $ replica of bit 1, clear
-Nacp1 aq1 ad aq1 vdd pmos_lvt l=20n nfin=6   $ replica of bit 1, clear
-Naqp0 aq0 vdd vdd vdd pmos_lvt l=20n nfin=1   $ replica of the bit 0 driver
-Naqn0 aq0 vdd vss vss nmos_lvt l=20n nfin=1   $ replica of the bit 0 driver
-Nabp0 ab0 vss vdd vdd pmos_lvt l=20n nfin=1   $ replica of the bit 0 driver
-Nabn0 ab0 vss vss vss nmos_lvt l=20n nfin=1   $ replica of the bit 0 driver
-Nacn0 ab0 ad ab0 vss nmos_lvt l=20n nfin=3   $ replica of bit 0, clear
-Nacp0 aq0 ad aq0 vdd pmos_lvt l=20n nfin=3   $ replica of bit 0, clear
+Naqp3 aq3 vss vdd vdd pmos_lvt l=20n nfin=4    $ replica of the bit 3 driver
+Naqn3 aq3 vss vss vss nmos_lvt l=20n nfin=4    $ replica of the bit 3 driver
+Nabp3 ab3 vdd vdd vdd pmos_lvt l=20n nfin=4    $ replica of the bit 3 driver
+Nabn3 ab3 vdd vss vss nmos_lvt l=20n nfin=4    $ replica of the bit 3 driver
+Nacn3 ab3 ad ab3 vss nmos_lvt l=20n nfin=24    $ replica of bit 3, set
+Nacp3 aq3 ad aq3 vdd pmos_lvt l=20n nfin=24    $ replica of bit 3, set
+Naqp2 aq2 vdd vdd vdd pmos_lvt l=20n nfin=2    $ replica of the bit 2 driver
+Naqn2 aq2 vdd vss vss nmos_lvt l=20n nfin=2    $ replica of the bit 2 driver
+Nabp2 ab2 vss vdd vdd pmos_lvt l=20n nfin=2    $ replica of the bit 2 driver
+Nabn2 ab2 vss vss vss nmos_lvt l=20n nfin=2    $ replica of the bit 2 driver
+Nacn2 ab2 ad ab2 vss nmos_lvt l=20n nfin=12    $ replica of bit 2, clear
+Nacp2 aq2 ad aq2 vdd pmos_lvt l=20n nfin=12    $ replica of bit 2, clear
+Naqp1 aq1 vdd vdd vdd pmos_lvt l=20n nfin=1    $ replica of the bit 1 driver
+Naqn1 aq1 vdd vss vss nmos_lvt l=20n nfin=1    $ replica of the bit 1 driver
+Nabp1 ab1 vss vdd vdd pmos_lvt l=20n nfin=1    $ replica of the bit 1 driver
+Nabn1 ab1 vss vss vss nmos_lvt l=20n nfin=1    $ replica of the bit 1 driver
+Nacn1 ab1 ad ab1 vss nmos_lvt l=20n nfin=6     $ replica of bit 1, clear
+Nacp1 aq1 ad aq1 vdd pmos_lvt l=20n nfin=6     $ replica of bit 1, clear
+Naqp0 aq0 vdd vdd vdd pmos_lvt l=20n nfin=1    $ replica of the bit 0 driver
+Naqn0 aq0 vdd vss vss nmos_lvt l=20n nfin=1    $ replica of the bit 0 driver
+Nabp0 ab0 vss vdd vdd pmos_lvt l=20n nfin=1    $ replica of the bit 0 driver
+Nabn0 ab0 vss vss vss nmos_lvt l=20n nfin=1    $ replica of the bit 0 driver
+Nacn0 ab0 ad ab0 vss nmos_lvt l=20n nfin=3     $ replica of bit 0, clear
+Nacp0 aq0 ad aq0 vdd pmos_lvt l=20n nfin=3     $ replica of bit 0, clear
 Nap2 la ad vdd vdd pmos_lvt l=20n nfin=2       $ squares the slow edge
 Nan2 la ad vss vss nmos_lvt l=20n nfin=2       $ squares the slow edge
 * line B
@@ -105,15 +105,15 @@ Nbcn3 t3b bd t3b vss nmos_lvt l=20n nfin=24    $ bit 3, 8 units below the rail
 Nbcp3 t3q bd t3q vdd pmos_lvt l=20n nfin=24    $ bit 3, 8 units above the rail
 Nbcn2 t2b bd t2b vss nmos_lvt l=20n nfin=12    $ bit 2, 4 units below the rail
 Nbcp2 t2q bd t2q vdd pmos_lvt l=20n nfin=12    $ bit 2, 4 units above the rail
-Nbcn1 t1b bd t1b vss nmos_lvt l=20n nfin=6    $ bit 1, 2 units below the rail
-Nbcp1 t1q bd t1q vdd pmos_lvt l=20n nfin=6    $ bit 1, 2 units above the rail
-Nbcn0 t0b bd t0b vss nmos_lvt l=20n nfin=3    $ bit 0, 1 unit below the rail
-Nbcp0 t0q bd t0q vdd pmos_lvt l=20n nfin=3    $ bit 0, 1 unit above the rail
+Nbcn1 t1b bd t1b vss nmos_lvt l=20n nfin=6     $ bit 1, 2 units below the rail
+Nbcp1 t1q bd t1q vdd pmos_lvt l=20n nfin=6     $ bit 1, 2 units above the rail
+Nbcn0 t0b bd t0b vss nmos_lvt l=20n nfin=3     $ bit 0, 1 unit below the rail
+Nbcp0 t0q bd t0q vdd pmos_lvt l=20n nfin=3     $ bit 0, 1 unit above the rail
 Nbp2 lb bd vdd vdd pmos_lvt l=20n nfin=2       $ as line A
 Nbn2 lb bd vss vss nmos_lvt l=20n nfin=2       $ as line A
 * matching load on ra
-Ndp1 ra_dummy ra vdd vdd pmos_lvt l=20n nfin=2 $ matches the two lines on rb
-Ndn1 ra_dummy ra vss vss nmos_lvt l=20n nfin=2 $ matches the two lines on rb
+Ndp1 ra_dummy ra vdd vdd pmos_lvt l=20n nfin=4 $ matches the two lines on rb
+Ndn1 ra_dummy ra vss vss nmos_lvt l=20n nfin=4 $ matches the two lines on rb
 
 * -----------------------------------------------------------------------------
 * Edge selector
@@ -171,14 +171,14 @@ catl      atl      vss {cw}
 cbmd      bmd      vss {cw}
 cbmp      bmp      vss {cw}
 cbtl      btl      vss {cw}
-cra        ra        vss {cw}
-crb        rb        vss {cw}
-cad        ad        vss {cw}
-cla        la        vss {cw}
-cbd        bd        vss {cw}
-clb        lb        vss {cw}
-cra_dummy  ra_dummy  vss {cw}
-cm         m         vss {cw}
-cy         y         vss {cw}
+cra       ra       vss {cw}
+crb       rb       vss {cw}
+cad       ad       vss {cw}
+cla       la       vss {cw}
+cbd       bd       vss {cw}
+clb       lb       vss {cw}
+cra_dummy ra_dummy vss {cw}
+cm        m        vss {cw}
+cy        y        vss {cw}
 
 .ends converter

@@ -10,40 +10,43 @@
 * The hold inverters are skewed towards their pull-up, so the hold pair takes
 * over quickly when the sample clock falls. The slow fall only lengthens the
 * harmless overlap at the start of a sample window.
-Nmhp ckph ckp vdd vdd pmos_lvt l=20n nfin=6    $ fast rise closes the hold gap
-Nmhn ckph ckp vss vss nmos_lvt l=20n nfin=2    $ weak fall, overlap is benign
-Nshp cknh ckn vdd vdd pmos_lvt l=20n nfin=6    $ matches the master
-Nshn cknh ckn vss vss nmos_lvt l=20n nfin=2    $ matches the master
+Nmhp ckph ckp vdd vdd pmos_lvt l=20n nfin=6   $ fast rise closes the hold gap
+Nmhn ckph ckp vss vss nmos_lvt l=20n nfin=2   $ weak fall, overlap is benign
+Nshp cknh ckn vdd vdd pmos_lvt l=20n nfin=6   $ matches the master
+Nshn cknh ckn vss vss nmos_lvt l=20n nfin=2   $ matches the master
 
 * -----------------------------------------------------------------------------
 * Master latch, samples (qn, qp) while ckp is high
 * -----------------------------------------------------------------------------
+* The latches are ratioed. Each pair must pull its side well below the point
+* where the opposite device turns off, or at ss the held state shrinks to a
+* small swing that the next latch cannot resolve, and the ring stops.
 * loads
-Nmlp ip vbp vdd vdd pmos_lvt l=20n nfin=8      $ 4 x Iref sets swing and slew
-Nmln in vbp vdd vdd pmos_lvt l=20n nfin=8      $ 4 x Iref sets swing and slew
+Nmlp ip vbp vdd vdd pmos_lvt l=20n nfin=6     $ 3 x Iref, sets the output slew
+Nmln in vbp vdd vdd pmos_lvt l=20n nfin=6     $ 3 x Iref, sets the output slew
 * sample pair
-Nmip in qn msam vss nmos_lvt l=20n nfin=6      $ outruns the load at ss, full swing
-Nmin ip qp msam vss nmos_lvt l=20n nfin=6      $ outruns the load at ss, full swing
-Nmsw msam ckp vss vss nmos_lvt l=20n nfin=12   $ low drop beside the pair
+Nmip in qn msam vss nmos_lvt l=20n nfin=6     $ beats the load, low level 0.15 V at ss
+Nmin ip qp msam vss nmos_lvt l=20n nfin=6     $ beats the load, low level 0.15 V at ss
+Nmsw msam ckp vss vss nmos_lvt l=20n nfin=12  $ low drop beside the pair
 * hold pair
-Nmhl in ip mhld vss nmos_lvt l=20n nfin=6      $ outruns the load at ss, full swing
-Nmhr ip in mhld vss nmos_lvt l=20n nfin=6      $ outruns the load at ss, full swing
-Nmhw mhld ckph vss vss nmos_lvt l=20n nfin=12  $ low drop beside the pair
+Nmhl in ip mhld vss nmos_lvt l=20n nfin=6     $ beats the load, low level 0.15 V at ss
+Nmhr ip in mhld vss nmos_lvt l=20n nfin=6     $ beats the load, low level 0.15 V at ss
+Nmhw mhld ckph vss vss nmos_lvt l=20n nfin=12 $ low drop beside the pair
 
 * -----------------------------------------------------------------------------
 * Slave latch, samples (ip, in) while ckn is high
 * -----------------------------------------------------------------------------
 * loads
-Nslp qp vbp vdd vdd pmos_lvt l=20n nfin=8      $ as the master
-Nsln qn vbp vdd vdd pmos_lvt l=20n nfin=8      $ as the master
+Nslp qp vbp vdd vdd pmos_lvt l=20n nfin=6     $ as the master
+Nsln qn vbp vdd vdd pmos_lvt l=20n nfin=6     $ as the master
 * sample pair
-Nsip qn ip ssam vss nmos_lvt l=20n nfin=6      $ as the master
-Nsin qp in ssam vss nmos_lvt l=20n nfin=6      $ as the master
-Nssw ssam ckn vss vss nmos_lvt l=20n nfin=12   $ as the master
+Nsip qn ip ssam vss nmos_lvt l=20n nfin=6     $ as the master
+Nsin qp in ssam vss nmos_lvt l=20n nfin=6     $ as the master
+Nssw ssam ckn vss vss nmos_lvt l=20n nfin=12  $ as the master
 * hold pair
-Nshl qn qp shld vss nmos_lvt l=20n nfin=6      $ as the master
-Nshr qp qn shld vss nmos_lvt l=20n nfin=6      $ as the master
-Nshw shld cknh vss vss nmos_lvt l=20n nfin=12  $ as the master
+Nshl qn qp shld vss nmos_lvt l=20n nfin=6     $ as the master
+Nshr qp qn shld vss nmos_lvt l=20n nfin=6     $ as the master
+Nshw shld cknh vss vss nmos_lvt l=20n nfin=12 $ as the master
 
 * -----------------------------------------------------------------------------
 * Start-up
@@ -51,7 +54,7 @@ Nshw shld cknh vss vss nmos_lvt l=20n nfin=12  $ as the master
 * A noiseless simulator can hold the ring on its balanced state for ever,
 * so one off device leaks a little current from qn to break the tie. It adds
 * 0.01 fF to one node, far below the quadrature budget.
-Nstart qn vss vss vss nmos_lvt l=20n nfin=1     $ off, leakage only
+Nstart qn vss vss vss nmos_lvt l=20n nfin=1   $ off, leakage only
 
 * -----------------------------------------------------------------------------
 * Wire load

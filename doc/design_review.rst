@@ -126,10 +126,12 @@ reviewers.
        at calibration, so a later duty drift of 4% rails the code with 5 ps
        of error left, and tracking never changes the range.
      - serious
-     - Open. The step is to be measured at calibration from the codes
-       between the vlo and vhi crossings, and the finest range whose 63
-       codes cover 22.1 ps chosen.
-     - Not covered yet.
+     - Calibration measures each range's step from the codes between the
+       vhi and vlo crossings and keeps the finest range whose 63 codes cover
+       22.1 ps. Calibration now takes up to 338 update cycles against the
+       plan's 200, which stays a listed miss of the logic tests.
+     - Logic tests of the range choice at 1.6 and 3.2 GHz output, with a
+       later 6.25 ps duty step re-nulled by tracking.
    * - S2
      - Make-before-break drive of a binary bank passes through all 63 units
        at the 31 to 32 carry, delaying the edge by up to 18.6 ps for

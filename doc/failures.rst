@@ -39,3 +39,125 @@ Failed measure reported as a generic error
    ngspice prints an ``Error:`` line for a failed ``meas`` too, and that
    check ran first, so the message never named the measure. Measures are
    now checked before error lines.
+
+1.2 Clock path
+--------------
+
+Floating bank node in the adjuster
+   The operating point diverged on a capacitor node behind an off PMOS bank
+   switch. An NMOS on each switch gate now grounds the capacitor while the
+   switch is off.
+
+Singular matrix from dummy gate loads
+   PMOS dummies with drain, source and bulk all on vdd made the matrix
+   singular at ff. They were removed, so the bank switches' turn-off ramps
+   are no longer equal across bits.
+
+Newton start at ff on range 3
+   The default operating-point iteration hit a NaN with the adjuster at ff.
+   Its benches run with ``.options noopiter``.
+
+ckp and ckn windows overlapping at code 0
+   The first chain run showed both clocks high for about 10 ps, because the
+   balun swings down only to about 0.2 V and the starved switch stayed half
+   on against the pull-up. Each side now has a squaring inverter, fed from
+   the opposite balun output so that ckp stays in phase with inp.
+
+Slow receiver fall at ss
+   The receiver's output carries the balun's common-gate current, so its
+   fall at ss took 25.7 ps. The pull-down was doubled to 20 fins (8.7 ps).
+
+Unequal balun swings
+   The common-gate side swung about 25% less than the common-source side,
+   because its source sits above vss. The common-gate device was widened
+   from 12 to 18 fins.
+
+Subcircuit input tied to node 0
+   A subcircuit input tied straight to node 0, with a capacitor inside,
+   gave a wrong operating point. Benches drive every control input through
+   a source.
+
+1.3 Bias and update clock
+-------------------------
+
+Bias current moving with the supply
+   A core built from the 20 nm contract devices moved Iref by about 25% per
+   100 mV at ss, because the non-diode device had only 0.12 V of drain
+   margin. The core now uses 40 nm devices with 8-fin PMOS and copies its
+   current into the contract diodes.
+
+Update divider stalled by its keeper
+   A keeper on the TSPC input node, gated by the output, discharged that
+   node at the clock edge before the next node could evaluate, and stalled
+   the first stage (and the second at ff). The input-node keeper was
+   removed. Keepers on node b and on each stage output hold for 1 us at
+   every corner.
+
+No operating point with rvt keepers
+   With rvt keepers the operating point came out NaN. The keepers are lvt
+   devices of 80 nm, two in series.
+
+No operating point for the whole generator
+   The dynamic nodes of the update divider and the converter trim
+   capacitors have no DC path, so gmin and source stepping failed on the
+   whole deck. Whole-generator decks run with ``.options rshunt=1e9``. The
+   shunt draws 0.7 nA from a node at vdd, which only matters on a stopped
+   clock, so a deck that holds dynamic nodes for microseconds must not use
+   it.
+
+1.4 Error detector
+------------------
+
+Comparator that never decided
+   A StrongARM that sampled its inputs onto the input-pair gates, with a
+   clocked tail, never decided. The tail node fell 0.47 V when it fired and
+   the floating gates followed it to -0.1 V. The tail was removed and the
+   clock switches placed between the pair's drains and the latch, which cut
+   the kickback from 378 mV to 3 mV peak to peak.
+
+Comparison operators in ngspice control scripts
+   ``a > b`` in the control language returns an operand, not a truth value,
+   and ``sgn`` does not exist. A failed ``let`` left ``wrong_decisions = 0``
+   with exit code 0. The count now uses ``floor()`` arithmetic and a failing
+   case proves that it can fail.
+
+XOR level offset
+   The XOR average sat 9.7 mV high at tt because its rise and fall delays
+   differed. The core's rail-side PMOS went to 2 fins and the output stage
+   to 8 PMOS against 6 NMOS fins, which gives 350.0 mV.
+
+Averaging run too short at ss
+   At ss the 3 ns average needed more than the 50 ns run, and its measure
+   failed (and was caught). The run is now 75 ns.
+
+1.5 Controller
+--------------
+
+Aligned-clock loss test that could not fail
+   With exactly aligned reference and update edges, the loss test passed
+   even with a two-sample idle limit or a plain toggle planted in place of
+   the Gray count. A seeded spread of 300 ps on the update-clock edges makes
+   it catch both.
+
+Lock dropped after it was gained
+   The last slow-gear step from before a lock counted toward the two
+   same-way steps that drop lock. The step history and vote are now cleared
+   when lock is gained.
+
+Calibration near its cycle budget
+   Rail checks after every search pushed the longest calibration toward
+   200 update cycles. Only a trim that ends at 0 now gets a check, because
+   every other rail value was the last trial measured.
+
+First frequency count read short
+   With the range chosen from the measured step, every calibration at
+   3.2 GHz output waited for a frequency count, because the count window
+   runs from reset and a partial first window reads low. The count is
+   marked valid only after park has been low for 256 reference cycles, and
+   the sequencer waits for it only at its first window test.
+
+Gates shut at a preset start
+   With preset codes the gates first opened only at lock, so the outputs
+   were still gated in the last update cycles of the loop bench. Preset
+   codes now stand in for a finished calibration and the gates open at the
+   first tracking pair.
