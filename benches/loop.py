@@ -30,14 +30,20 @@ INPUT_HZ = 6.4e9
 INPUT_DUTY = 0.50
 UPDATE_CYCLES = 16
 RESET_RELEASE = 2e-9
+START_UP = 8e-9                 # bias and divider from zero, before the first update edge
 REF_HZ = 100e6
 PRESET_OFFSET = (3, 4)          # LSB from the lock code
 TRIM_MID = 8
 RANGE = 3                       # finest starve range; reaches the tt skew table
 STEP = 1e-12
-SEARCH_STOP = 2.5e-9            # chain run for one code, averaged over the last four periods
+SEARCH_STOP = 10e-9             # chain run for one code, averaged over the last four periods
 AVERAGE_NODES = {"avg_x": "x", "avg_xb": "xb", "avg_i": "ph_i", "avg_q": "ph_q",
                  "avg_ib": "ph_ib", "avg_qb": "ph_qb"}
+
+# Decks start from zero with uic and a supply ramp. The dynamic nodes of the
+# update divider and the converter trim banks leave the whole generator with
+# no reliable operating point, and the bias starts from zero in 5 to 7 ns.
+SUPPLY = "vdd vdd 0 pwl(0 0 100p {vdd})"
 
 
 def cpu_seconds():
@@ -102,14 +108,14 @@ def chain_run(setup, value):
     text = "\n".join([
         f"AZUQ open-loop chain, s = {value}",
         setup.header,
-        "vdd vdd 0 {vdd}",
+        SUPPLY,
         deck.clock_source("clkin", INPUT_HZ, INPUT_DUTY),
         deck.top_instance(),
         code_sources(value, RANGE, enables=0, park=1),
         deck.output_loads(),
-        ".options method=trap rshunt=1e9",
+        ".options method=trap",
         ".control",
-        f"tran {STEP:g} {SEARCH_STOP:g}",
+        f"tran {STEP:g} {SEARCH_STOP:g} uic",
         *measures,
         ".endc",
         ".end",
@@ -207,12 +213,14 @@ SAVED = ["out_i", "out_q", "out_ib", "out_qb", "upd_clk", "cmp", "locked", "park
 
 
 def loop_deck(setup, library, order, readings, stop):
-    initial = " ".join(f"v(xazuq.{name})={value:.5f}" for name, value in readings.items())
+    # both poles of each average start at its reading
+    initial = " ".join(f"v(xazuq.{name})={value:.5f} v(xazuq.x{name}.mid)={value:.5f}"
+                       for name, value in readings.items())
     period_ref = 1.0 / REF_HZ
     return "\n".join([
         "AZUQ closed loop",
         setup.header,
-        "vdd vdd 0 {vdd}",
+        SUPPLY,
         deck.clock_source("clkin", INPUT_HZ, INPUT_DUTY),
         f"vref ref_clk 0 pulse(0 {{vdd}} {period_ref / 4:.6g} 20p 20p {period_ref / 2 - 20e-12:.6g} "
         f"{period_ref:.6g})",
@@ -223,12 +231,12 @@ def loop_deck(setup, library, order, readings, stop):
                                                     "fast_gear", "spare")],
         deck.output_loads(),
         f".ic {initial}",
-        ".options method=trap rshunt=1e9",
+        ".options method=trap",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(SAVED)}",
-        f"tran {STEP:g} {stop:.6g}",
+        f"tran {STEP:g} {stop:.6g} uic",
         f"wrdata loop.txt {' '.join(SAVED)}",
         ".endc",
         ".end",
@@ -317,7 +325,7 @@ def main():
 
     # closed loop
     library, order = build_controller(setup, preset)
-    stop = RESET_RELEASE + (UPDATE_CYCLES + 1.5) * 64 / INPUT_HZ
+    stop = START_UP + (UPDATE_CYCLES + 1.5) * 64 / INPUT_HZ
     path = setup.folder / "loop.sp"
     path.write_text(loop_deck(setup, library, order, chain_run_at_preset, stop))
     run = ngspice.run(path, setup.folder, wrdata="loop.txt", stop_time=stop)

@@ -77,6 +77,37 @@ Subcircuit input tied to node 0
    gave a wrong operating point. Benches drive every control input through
    a source.
 
+Divider stopped dividing at ss
+   The tail-less latches are ratioed, and with 8-fin loads against 4-fin
+   pairs and 8-fin clock switches a held state reached only 0.21 V at ss, so
+   the ring settled with ip equal to in. Pairs are now 6 fins, switches 12
+   and loads 6 (3 x Iref), which holds at least 0.46 V at ss and at the
+   worse passive crossing.
+
+Balanced divider ring in a noiseless simulation
+   The symmetric ring can stay balanced forever when nothing is random. One
+   off 1-fin device leaks from qn to break the tie. A clock-coupled kick did
+   not help.
+
+Floating trim switch nodes in the converter
+   The converter's operating point failed at ff on floating nodes of its
+   switched trim bank. Each bit is now a pair of MOS capacitors whose
+   channels are driven by the bit itself.
+
+Converter trim moving the rising edge
+   A resistor ladder in the pull-up either moved the rising edge by 6.8 ps
+   over the code or, rearranged, lost its range to charge sharing. A fixed
+   replica line now gives the rise and the trimmed line the fall, through a
+   selector, and the rising edge moves less than 0.05 ps.
+
+Trim bit drivers bouncing
+   One-fin drivers of the upper trim bits bounced under the bank load. They
+   were enlarged, with identical drivers in the replica line.
+
+Vectors lost between transient runs
+   ngspice drops the vectors of one ``tran`` when the next starts, so
+   benches that step a code carry their results in ``set`` variables.
+
 1.3 Bias and update clock
 -------------------------
 
