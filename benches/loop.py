@@ -210,6 +210,7 @@ def build_controller(setup, preset):
 
 SAVED = ["out_i", "out_q", "out_ib", "out_qb", "upd_clk", "cmp", "locked", "park",
          "swap", "s0", "s1", "s2"] + deck.CODE_BITS + ["vdd#branch"]
+PROBED = ["xazuq.avg_x", "xazuq.avg_xb", "xazuq.cmp_p", "xazuq.cmp_n"]
 
 
 def loop_deck(setup, library, order, readings, stop):
@@ -235,9 +236,9 @@ def loop_deck(setup, library, order, readings, stop):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {' '.join(SAVED)}",
+        f"save {' '.join(SAVED + PROBED)}",
         f"tran {STEP:g} {stop:.6g} uic",
-        f"wrdata loop.txt {' '.join(SAVED)}",
+        f"wrdata loop.txt {' '.join(SAVED + PROBED)}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -267,6 +268,7 @@ def report(setup, waves, lock):
           f"{'duty_i':>7} {'duty_q':>7} {'duty_ib':>7} {'duty_qb':>7}")
     windows = list(zip(updates[:UPDATE_CYCLES], updates[1:UPDATE_CYCLES + 1]))
     worst_last = []
+    rows = ["update,s,locked,iq_error_ps,worst_error_ps,duty_i,duty_q,duty_ib,duty_qb"]
     for number, (start, stop) in enumerate(windows, start=1):
         index = np.searchsorted(time, stop) - 1
         value = decode_value(waves, index, vdd)
@@ -280,13 +282,19 @@ def report(setup, waves, lock):
                       for pin in ("out_i", "out_q", "out_ib", "out_qb")]
             line = (f"{result.iq_error * 1e12:9.2f} {result.worst_error * 1e12:9.2f} "
                     + " ".join(f"{100 * duty:7.2f}" for duty in duties))
+            rows.append(f"{number},{value},{locked_now},{result.iq_error * 1e12:.3f},"
+                        f"{result.worst_error * 1e12:.3f},"
+                        + ",".join(f"{100 * duty:.3f}" for duty in duties))
             if number > UPDATE_CYCLES - 4:
                 worst_last.append(result.worst_error)
         except measure.WaveformError as error:
             line = f"{'gated':>9} ({error})"
+            rows.append(f"{number},{value},{locked_now},,,,,,")
             if number > UPDATE_CYCLES - 4:
                 raise RuntimeError(f"outputs not running in update cycle {number}: {error}")
         print(f"{number:6d} {value:4d} {locked_now:4d} {line}")
+
+    (setup.folder / "updates.csv").write_text("\n".join(rows) + "\n")
 
     # lock asserted inside the 16 cycles after reset release and held to the end
     lock_rises = measure.crossings(time, waves["locked"], level, "rise")

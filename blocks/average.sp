@@ -2,10 +2,12 @@
 * average.sp: two-pole RC average of a CMOS clock
 * =============================================================================
 * The first resistor is kept large against the driver so that the pull-up
-* and pull-down resistance of the driver barely moves the level. The second
-* section is only twice the impedance of the first, because the comparator
-* samples its inputs on about 27 fF through the mux and a high output
-* impedance would turn that into a switched-capacitor leak between sources.
+* and pull-down resistance of the driver barely moves the level. Through the
+* mux, about 37 fF of comparator input hangs on the output and is carried
+* from one average to the other at every swap. Both capacitors are
+* therefore half the size that tau alone would give, so that a code step
+* settles by the first decision 5 ns later and the swap charge left over
+* from the previous code cancels the remaining lag to a few percent.
 
 .subckt average in out tau=1.2n cw=0.15f
 
@@ -13,9 +15,9 @@
 * RC sections
 * ----------------------------------------------------------------------------
 R1  in  mid {20k*rspread}
-C1  mid 0   {tau/20k*cspread}
-R2  mid out {40k*rspread}
-C2  out 0   {tau/40k*cspread}
+C1  mid 0   {tau/40k*cspread}
+R2  mid out {30k*rspread}
+C2  out 0   {tau/60k*cspread}
 
 * ----------------------------------------------------------------------------
 * Wiring load

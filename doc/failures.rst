@@ -157,6 +157,17 @@ XOR level offset
    differed. The core's rail-side PMOS went to 2 fins and the output stage
    to 8 PMOS against 6 NMOS fins, which gives 350.0 mV.
 
+First decision of a pair remembering the last code
+   The first decision after a code step still carried 43% of the step,
+   because the comparator's input capacitance roughly doubled the averages'
+   output capacitance. The swap moves about 37 fF of comparator input
+   between the two averages at every decision, which pulls the other way,
+   and the two balanced only at tt (+27% of a step at ss). The averages'
+   capacitors were halved (C1 = tau/40k, R2 = 30k, C2 = tau/60k), which
+   keeps the history within 10% of a step at every corner. The second
+   decision of each pair was clean throughout, so no pair stepped the wrong
+   way in the detector bench.
+
 Averaging run too short at ss
    At ss the 3 ns average needed more than the 50 ns run, and its measure
    failed (and was caught). The run is now 75 ns.
