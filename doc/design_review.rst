@@ -33,8 +33,9 @@ The table lists the findings of the first reading, R1 to R10.
      - serious
      - The code moves only rising edges (starved pull-down, strong pull-up),
        so the clock windows can gap but never overlap.
-     - ``window_gap`` bench at tt (least gap at the trimmed code for 45% and
-       55% duty). The chain range cases are not built yet.
+     - ``window_gap`` bench at tt: least gap 3.80 ps at 45% and 19.5 ps at
+       55% input duty, each at its trimmed code. The chain range cases at
+       every corner are not built yet.
    * - R2
      - At 6.4 GHz, 55% duty, ss, a complement code loads both starved nodes,
        and beyond mid-scale the slowed node misses the rail in the short
@@ -42,23 +43,25 @@ The table lists the findings of the first reading, R1 to R10.
      - serious
      - Sign-magnitude code with the other side's bank empty, so every
        starved ramp starts from the rail.
-     - ``adjuster_sweep`` bench at tt (reversals at 6.4 GHz). The chain
-       sweep at every corner is not built yet.
+     - ``adjuster_sweep`` bench at tt: no reversal over the signed span
+       (62.6 ps) at 6.4 GHz. The chain sweep at every corner is not built
+       yet.
    * - R3
      - Slow transistors with low passives shrink the step to 0.4 of its fast
        value, so one setting reaches only 10 ps of the 22.1 ps needed.
      - serious
      - Two-bit starve range (x1, x2, x4, x8) picked by a coarse search.
-     - ``adjuster`` bench prints reach and step per range. The crossing runs
-       are not run yet.
+     - ``adjuster`` bench: range 3 reaches 31.6 ps with 0.51 ps steps at
+       tt, range 2 60.2 ps. Range 0 swallows the 3.2 GHz pulse at full code
+       and is not usable. The crossing runs are not run yet.
    * - R4
      - Trims that move both edges shift rising edges, so the four spacings
        carry converter delay differences that no loop observes.
      - serious
      - Converter trims move only the falling edge, LSB 0.3%, Q trimmed
        against I.
-     - ``converter`` bench prints the rising-edge shift over the trim span.
-       The mismatch quadrature bench is not built yet.
+     - ``converter`` bench: the rising edge moves -0.03 ps over the trim
+       span at tt. The mismatch quadrature bench is not built yet.
    * - R5
      - With upd_clk and ref_clk both at 100 MHz and phase-aligned, a
        synchronised toggle reads at random and four equal samples park the
@@ -66,14 +69,16 @@ The table lists the findings of the first reading, R1 to R10.
      - serious
      - A synchronised 2-bit Gray count, so no more than two equal samples
        follow each other while the clock runs.
-     - Logic test of phase-aligned clocks over swept offsets.
+     - Logic test of phase-aligned 100 MHz clocks over swept offsets, with
+       a seeded edge spread (``tracking`` bench).
    * - R6
      - On return from loss, park is released while the frozen enables are
        still high, so outputs restart before lock with a short pulse.
      - serious
      - Loss sets a sticky bit that forces the enables low at the gates, and
        the update domain clears it by handshake after lock.
-     - Logic test of loss and return. The loss bench on transistors is not
+     - Logic tests of loss with the clock stopped high and low, and of its
+       return (``tracking`` bench). The loss bench on transistors is not
        built yet.
    * - R7
      - The 50 to 54% duty step at 6.4 GHz needs 10 to 16 LSB, longer than
@@ -82,15 +87,17 @@ The table lists the findings of the first reading, R1 to R10.
      - serious
      - Register hold of either gear, a 450 ns check with preset codes, and
        lock loss on two same-way slow steps or a monitor flag.
-     - Logic test of gear hold and lock loss. The model check is not built
-       yet.
+     - Logic tests of gear hold, of lock loss on two same-way slow steps
+       and on a monitor flag (``gear_hold`` bench). The model check is not
+       built yet.
    * - R8
      - Trimming each mismatch seed through the RC averages takes 2 to 3
        CPU-hours a corner.
      - serious
      - Searches use ``.meas`` averages over four output periods, and the
        ngspice rate was measured before any bench was sized.
-     - Rate probe and CPU per bench in the simulation cost note.
+     - ``tools/rate_probe.py`` and the CPU of every bench at tt in the
+       simulation cost note.
    * - R9
      - Tracking dithers across a major carry, and a break-before-make bank
        passes an extreme code while an edge is in flight.
@@ -104,7 +111,8 @@ The table lists the findings of the first reading, R1 to R10.
      - moderate
      - Code on the rising edge, comparator on the falling edge, capture on
        the next rising edge.
-     - ``loop`` bench at tt.
+     - ``loop`` bench at tt: lock asserted in update cycle 16 from 3.3 LSB
+       off.
 
 1.2 Second reading
 ------------------
@@ -152,15 +160,18 @@ reviewers.
      - serious
      - Keepers on the divider's dynamic nodes, and park released only after
        successive Gray-count changes.
-     - ``update_divider`` bench hold test.
+     - ``update_divider`` bench: no false edge over 1 us holds high and low
+       at tt, ss and ff. Park is released after two Gray-count changes, and
+       a code can step only after a whole decision pair.
    * - S5
      - Start-up, relock and power have no figure, so a release could be cut
        with any of them missed.
      - moderate
      - Power is printed by the loop bench and held by its own row at tt.
        Start-up and relock wait for the model.
-     - ``loop`` bench (power at tt). Start-up and relock are listed as not
-       built yet.
+     - ``loop`` bench: 0.68 mW at tt against the 3 mW row
+       (``power_typical``). Start-up and relock are listed as not built
+       yet.
    * - S6
      - A loss before or during calibration can reopen the outputs with raw
        or half-searched trims.
@@ -168,4 +179,4 @@ reviewers.
      - A calibration-valid flag, cleared by reset and set by completed
        calibration or preset codes; with it clear, a returning clock
        restarts calibration with the gates closed.
-     - Logic test of a loss during calibration.
+     - Logic test of a loss during calibration (``calibration`` bench).

@@ -41,7 +41,7 @@ about three times faster than planned.
 The top level holds 1038 BSIM-CMG devices. In the open-loop chain runs of
 the loop bench it took about 4.5 ms of CPU per time point (3.4 iterations
 per point). One chain run covers 10 ns from a cold start (the bias starts
-from zero in 5 to 7 ns) and costs about 50 s, and the lock-code search
+from zero in 5 to 7 ns) and costs about 60 s, and the lock-code search
 needs four or five of them. The closed loop covers 179 ns, about 185,000
 time points.
 
@@ -52,4 +52,49 @@ The table gives the CPU of each bench at the typical corner, as measured by
 ``signoff sim`` runs of the first loop (user plus system time of signoff and
 its ngspice runs).
 
-BENCH_CPU_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU at tt (s)
+   * - ``receiver``
+     - 2
+   * - ``balun``
+     - 4
+   * - ``adjuster``
+     - 29
+   * - ``divider``
+     - 45
+   * - ``bias``
+     - 18
+   * - ``converter``
+     - 23
+   * - ``gate``
+     - 13
+   * - ``xor``
+     - 4
+   * - ``average``
+     - 3
+   * - ``ladder``
+     - 1
+   * - ``mux``
+     - 26
+   * - ``comparator``
+     - 25
+   * - ``update_divider``
+     - 120
+   * - ``window_gap``
+     - 49
+   * - ``adjuster_sweep``
+     - 57
+   * - ``detector_step``
+     - 117
+   * - ``loop`` (four or five chain runs, then the closed loop)
+     - 1115 (307 + 808)
+
+The loop bench runs at every corner in CI, and the three corners run in
+parallel, so CI spends about 25 minutes of wall time on it. The block
+benches are not run by ``signoff run``, because no row of the
+specification reads their figures yet. The update divider bench is the
+longest block bench because of its two 1 us holds at a 5 ps step.
+

@@ -38,7 +38,39 @@ schematic (transistor netlists with 0.15 fF on each local net, nothing
 drawn) and names the run that made it. Rows that are not met or not built
 yet stand in `signoff/pending`.
 
-RESULTS_TABLE
+The whole-generator figures come from the loop bench at tt on 2026-12-21
+(`make loop C=tt`, 6.4 GHz input at 50% duty, 10 fF on each output, preset
+3.3 LSB from the lock code). The block figures come from each block's own
+testbench at tt on the same day (`make bench B=NAME C=tt`).
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lock asserted, from 3.3 LSB off | update cycle 16, held | within 16 cycles | loop, tt, schematic with logic |
+| Largest rising-edge spacing error at the pins, last four update cycles | 1.53 ps | 2.5 ps | loop, tt, schematic with logic |
+| I-to-Q error at the pins while dithering | -0.28 to +0.17 ps | | loop, tt, schematic with logic |
+| Output duty cycle at the pins, untrimmed (trims at 8) | 50.97 to 51.06% | 50 +- 1.5% after trim | loop, tt, schematic with logic |
+| Supply power of the analog blocks at 3.2 GHz output | 0.68 mW | 3 mW | loop, tt, schematic with logic |
+| Adjuster reach and mean step, range 3 (x8) at 3.2 GHz input | 31.6 ps, 0.51 ps | 20 ps, 1 ps | adjuster, tt, schematic |
+| Adjuster reach and mean step, range 2 (x4) | 60.2 ps, 0.96 ps | | adjuster, tt, schematic |
+| Falling-edge shift of ckp over the code | 3.9 ps | | adjuster, tt, schematic |
+| Least ckp/ckn window gap at the trimmed code, 3.2 GHz input, 45% and 55% duty | 3.80 ps, 19.5 ps | not negative | window_gap, tt, schematic |
+| Reversals over the code span at 6.4 GHz, range 3 | 0 (span 62.6 ps) | 0 | adjuster_sweep, tt, schematic |
+| Divider output at 6.4 and 3.2 GHz input | 3.200, 1.600 GHz | fin/2 | divider, tt, schematic |
+| Divider latch skew | 0.04 ps | | divider, tt, schematic |
+| Converter raw duty, trim reach, trim LSB | 50.51%, 48.21 to 52.51%, 0.286% | +-2%, +-2.25%, 0.3% | converter, tt, schematic |
+| Converter rising-edge shift over the trim span | -0.03 ps | | converter, tt, schematic |
+| Gate short pulses and edge errors through enable and park | 0, 0 | 0, 0 | gate, tt, schematic |
+| Gate output edges into 10 fF | 7.7 ps rise, 8.4 ps fall | | gate, tt, schematic |
+| Receiver delay, input capacitance | 10.4 ps, 0.62 fF | input under 3 fF | receiver, tt, schematic |
+| Balun CG against CS delay skew | -1.12 ps | +-3 ps budget | balun, tt, schematic |
+| Bias reference current, start-up from zero | 20.1 uA, 5.2 ns | | bias, tt, schematic |
+| Update divider output at 3.2 GHz input phase, false edges over 1 us holds | 100.0 MHz, 0 | fin/32, 0 | update_divider, tt, schematic |
+| XOR gain and asymmetry | 9.07 mV/ps, -0.18 ps | 0.2 ps budget | xor, tt, schematic |
+| Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, tt, schematic |
+| Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, tt, schematic |
+
+The loop also locked at ss and ff in CI runs of the same day, with an
+earlier version of the averages.
 
 ## Set-up and use
 
