@@ -251,3 +251,12 @@ async def start(dut, path, upd_period_ps=10000, upd_phase_ps=3000, upd_jitter_ps
 async def wait_update_cycles(dut, count):
     for _ in range(count):
         await RisingEdge(dut.upd_clk)
+
+
+async def wait_for(dut, condition, update_cycles, what):
+    for _ in range(update_cycles):
+        await RisingEdge(dut.upd_clk)
+        await ReadOnly()
+        if condition():
+            return
+    raise AssertionError(f"{what} not reached within {update_cycles} update cycles")

@@ -5,7 +5,7 @@
 import cocotb
 from cocotb.triggers import RisingEdge, ReadOnly
 
-from azuq_model import (AnalogPath, TRIM_STEP_PCT, signed_code, read_trims, start,
+from azuq_model import (wait_for, AnalogPath, TRIM_STEP_PCT, signed_code, read_trims, start,
                         bus_read, bus_write, CONTROL)
 
 REACH_PS = 22.1
@@ -56,14 +56,6 @@ async def calibrate(dut, path, upd_period_ps):
     update = await start(dut, path, upd_period_ps=upd_period_ps)
     return await wait_cal_done(dut, update, upd_period_ps) * upd_period_ps
 
-
-async def wait_for(dut, condition, update_cycles, what):
-    for _ in range(update_cycles):
-        await RisingEdge(dut.upd_clk)
-        await ReadOnly()
-        if condition():
-            return
-    raise AssertionError(f"{what} not reached within {update_cycles} update cycles")
 
 # -----------------------------------------------------------------------------
 # Input duty step after calibration

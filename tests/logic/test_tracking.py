@@ -5,7 +5,7 @@
 import cocotb
 from cocotb.triggers import RisingEdge, Timer, ReadOnly
 
-from azuq_model import (AnalogPath, ADJUSTER_STEP_PS, signed_code, read_trims, start,
+from azuq_model import (wait_for, AnalogPath, ADJUSTER_STEP_PS, signed_code, read_trims, start,
                         wait_update_cycles, bus_read, bus_write, get_sim_time,
                         STATUS, STATUS_MONITOR)
 
@@ -18,14 +18,6 @@ NULL_S = 9.7
 def preset_path():
     return AnalogPath(spacing_error_ps=-NULL_S * ADJUSTER_STEP_PS[3])
 
-
-async def wait_for(dut, condition, update_cycles, what):
-    for _ in range(update_cycles):
-        await RisingEdge(dut.upd_clk)
-        await ReadOnly()
-        if condition():
-            return
-    raise AssertionError(f"{what} not reached within {update_cycles} update cycles")
 
 
 async def lock_and_open(dut, path):
