@@ -69,8 +69,9 @@ testbench at tt on the same day (`make bench B=NAME C=tt`).
 | Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, tt, schematic |
 | Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, tt, schematic |
 
-The loop also locked at ss and ff in CI runs of the same day, with an
-earlier version of the averages.
+The loop bench at ss and ff, run the same day, also locks: at ss in update
+cycle 14 with 2.27 ps of largest spacing error and 0.58 mW, and at ff in
+update cycle 16 with 1.54 ps and 0.85 mW (schematic with logic).
 
 ## Set-up and use
 
