@@ -64,14 +64,19 @@ testbench at tt on the same day (`make bench B=NAME C=tt`).
 | Receiver delay, input capacitance | 10.4 ps, 0.62 fF | input under 3 fF | receiver, tt, schematic |
 | Balun CG against CS delay skew | -1.12 ps | +-3 ps budget | balun, tt, schematic |
 | Bias reference current, start-up from zero | 20.1 uA, 5.2 ns | | bias, tt, schematic |
-| Update divider output at 3.2 GHz input phase, false edges over 1 us holds | 100.0 MHz, 0 | fin/32, 0 | update_divider, tt, schematic |
+| Update divider output from a 3.2 GHz phase, false edges over 1 us holds | 100.0 MHz, 0 | fin/32, 0 | update_divider, tt, schematic |
 | XOR gain and asymmetry | 9.07 mV/ps, -0.18 ps | 0.2 ps budget | xor, tt, schematic |
 | Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, tt, schematic |
 | Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, tt, schematic |
 
 The loop bench at ss and ff, run the same day, also locks: at ss in update
 cycle 14 with 2.27 ps of largest spacing error and 0.58 mW, and at ff in
-update cycle 16 with 1.54 ps and 0.85 mW (schematic with logic).
+update cycle 16 with 1.54 ps and 0.85 mW (schematic with logic). The
+figure shows the run at tt: the adjuster value steps down from its preset
+and dithers across the lock code, and lock is asserted in the 16th update
+cycle. It is written by `tools/plot_loop.py` from the run's `updates.csv`.
+
+![Lock transient at tt](doc/lock_tt.png)
 
 ## Set-up and use
 
