@@ -210,7 +210,6 @@ def build_controller(setup, preset):
 
 SAVED = ["out_i", "out_q", "out_ib", "out_qb", "upd_clk", "cmp", "locked", "park",
          "swap", "s0", "s1", "s2"] + deck.CODE_BITS + ["vdd#branch"]
-PROBED = ["xazuq.avg_x", "xazuq.avg_xb", "xazuq.cmp_p", "xazuq.cmp_n"]
 
 
 def loop_deck(setup, library, order, readings, stop):
@@ -236,9 +235,9 @@ def loop_deck(setup, library, order, readings, stop):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {' '.join(SAVED + PROBED)}",
+        f"save {' '.join(SAVED)}",
         f"tran {STEP:g} {stop:.6g} uic",
-        f"wrdata loop.txt {' '.join(SAVED + PROBED)}",
+        f"wrdata loop.txt {' '.join(SAVED)}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -277,7 +276,7 @@ def report(setup, waves, lock):
         try:
             result = measure.quadrature(inside["out_i"], inside["out_q"], inside["out_ib"],
                                         inside["out_qb"])
-            duties = [measure.mean_duty(rises[pin][(rises[pin] >= start) & (rises[pin] < stop)],
+            duties = [measure.mean_duty(inside[pin],
                                         falls[pin][(falls[pin] >= start) & (falls[pin] < stop)])
                       for pin in ("out_i", "out_q", "out_ib", "out_qb")]
             line = (f"{result.iq_error * 1e12:9.2f} {result.worst_error * 1e12:9.2f} "
@@ -326,7 +325,8 @@ def main():
     # lock code and preset
     lock, readings = find_lock_code(setup)
     preset = preset_value(lock)
-    chain_run_at_preset = readings.get(preset) or chain_run(setup, preset)
+    if preset not in readings:
+        readings[preset] = chain_run(setup, preset)
     print(f"corner {setup.corner}: lock code {lock:.2f}, preset s = {preset} "
           f"({preset - lock:+.2f} LSB), {len(readings)} chain runs, "
           f"{cpu_seconds():.0f} CPU s so far")
@@ -335,7 +335,7 @@ def main():
     library, order = build_controller(setup, preset)
     stop = START_UP + (UPDATE_CYCLES + 1.5) * 64 / INPUT_HZ
     path = setup.folder / "loop.sp"
-    path.write_text(loop_deck(setup, library, order, chain_run_at_preset, stop))
+    path.write_text(loop_deck(setup, library, order, readings[preset], stop))
     run = ngspice.run(path, setup.folder, wrdata="loop.txt", stop_time=stop)
     report(setup, run.waves, lock)
     print(f"CPU {cpu_seconds():.0f} s in all")
