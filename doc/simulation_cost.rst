@@ -42,7 +42,7 @@ The top level holds 1038 BSIM-CMG devices. In the open-loop chain runs of
 the loop bench it took about 4.5 ms of CPU per time point (3.4 iterations
 per point). One chain run covers 10 ns from a cold start (the bias starts
 from zero in 5 to 7 ns) and costs about 60 s, and the lock-code search
-needs four or five of them. The closed loop covers 179 ns, about 185,000
+needs four or five of them, plus one at the preset code. The closed loop covers 179 ns, about 185,000
 time points.
 
 1.3 CPU of each bench
@@ -89,7 +89,7 @@ its ngspice runs).
      - 57
    * - ``detector_step``
      - 117
-   * - ``loop`` (four or five chain runs, then the closed loop)
+   * - ``loop`` (chain runs, then the closed loop)
      - 1115 (307 + 808)
 
 The loop bench runs at every corner in CI, and the three corners run in
