@@ -35,8 +35,9 @@ REF_HZ = 100e6
 PRESET_OFFSET = (3, 4)          # LSB from the lock code
 TRIM_MID = 8
 RANGE = 3                       # finest starve range; reaches the tt skew table
-STEP = 1e-12
-SEARCH_STOP = 10e-9             # chain run for one code, averaged over the last four periods
+STEP = 2e-12                    # largest time step, 78 points an input period (Simulation cost, section 1.2)
+SEARCH_STOP = 10e-9             # first slot of a chain run, start-up included
+SLOT = 2.5e-9                   # each later code of a chain run, 16 input periods
 AVERAGE_NODES = {"avg_x": "x", "avg_xb": "xb", "avg_i": "ph_i", "avg_q": "ph_q",
                  "avg_ib": "ph_ib", "avg_qb": "ph_qb"}
 
@@ -78,10 +79,9 @@ class Setup:
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
-def code_sources(value, rng, trims=(TRIM_MID,) * 4, enables=0b1111, park=0, select=0, swap=0):
-    code = deck.signed_to_code(value)
-    parts = [deck.static_bits(deck.CODE_BITS, code),
-             deck.static_bits(deck.RANGE_BITS, rng)]
+def control_sources(rng, trims=(TRIM_MID,) * 4, enables=0b1111, park=0, select=0, swap=0):
+    """Static levels on every control port but the adjuster code."""
+    parts = [deck.static_bits(deck.RANGE_BITS, rng)]
     for name, trim in zip(deck.TRIM_NAMES, trims):
         parts.append(deck.static_bits([f"{name}{bit}" for bit in range(4)], trim))
     parts += [deck.static_bits(deck.ENABLE_BITS, enables),
@@ -95,78 +95,100 @@ def code_sources(value, rng, trims=(TRIM_MID,) * 4, enables=0b1111, park=0, sele
 # Lock code: open-loop chain runs with static codes
 # -----------------------------------------------------------------------------
 
-def chain_run(setup, value):
-    """Detector reading at adjuster value s: XOR less XNOR, and every average.
+def staircase_bits(values):
+    """Code bits that hold each value of s for one slot, with 20 ps edges."""
+    codes = [deck.signed_to_code(value) for value in values]
+    lines = []
+    for index, name in enumerate(deck.CODE_BITS):
+        points = []
+        for slot, code in enumerate(codes):
+            level = "{vdd}" if (code >> index) & 1 else "0"
+            start = 0.0 if slot == 0 else slot_end(slot - 1) + 20e-12
+            points.append(f"{start:.6g} {level}")
+            points.append(f"{slot_end(slot):.6g} {level}")
+        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
 
-    The averages are .meas averages over the last four output periods, which
-    equal the settled output of the ideal RC averages.
+
+def slot_end(slot):
+    return SEARCH_STOP + slot * SLOT
+
+
+def chain_run(setup, values, number):
+    """Detector readings, XOR less XNOR and every average, for each value of s.
+
+    The first value holds through start-up, and each later one for one slot.
+    Each reading is a .meas average over the last four output periods of its
+    slot, which equals the settled output of the ideal RC averages.
     """
     period_out = 2.0 / INPUT_HZ
-    start = SEARCH_STOP - 4 * period_out
-    measures = [f"meas tran {name} avg v(xazuq.{node}) from={start:.6g} to={SEARCH_STOP:.6g}"
-                for name, node in AVERAGE_NODES.items()]
+    measures, names = [], {}
+    for slot, value in enumerate(values):
+        stop = slot_end(slot)
+        for name, node in AVERAGE_NODES.items():
+            label = f"{name}_{slot}"
+            names[label] = (value, name)
+            measures.append(f"meas tran {label} avg v(xazuq.{node}) "
+                            f"from={stop - 4 * period_out:.6g} to={stop:.6g}")
+    stop = slot_end(len(values) - 1)
     text = "\n".join([
-        f"AZUQ open-loop chain, s = {value}",
+        f"AZUQ open-loop chain, s = {' '.join(str(value) for value in values)}",
         setup.header,
         SUPPLY,
         deck.clock_source("clkin", INPUT_HZ, INPUT_DUTY),
         deck.top_instance(),
-        code_sources(value, RANGE, enables=0, park=1),
+        control_sources(RANGE, enables=0, park=1),
+        staircase_bits(values),
         deck.output_loads(),
         ".options method=trap",
         ".control",
-        f"tran {STEP:g} {SEARCH_STOP:g} uic",
+        f"tran {STEP:g} {stop:.6g} uic",
         *measures,
         ".endc",
         ".end",
     ]) + "\n"
     folder = setup.folder / "chain"
     folder.mkdir(exist_ok=True)
-    path = folder / f"chain_{value:+d}.sp"
+    path = folder / f"chain_{number}.sp"
     path.write_text(text)
-    run = ngspice.run(path, folder, measures=list(AVERAGE_NODES))
-    return {name: run.figures[name] for name in AVERAGE_NODES}
+    run = ngspice.run(path, folder, measures=list(names))
+    readings = {}
+    for label, (value, name) in names.items():
+        readings.setdefault(value, {})[name] = run.figures[label]
+    return readings
 
 
-def find_lock_code(setup, runs=8):
+def find_lock_code(setup, runs=4):
     """Adjacent values of s whose XOR less XNOR readings change sign.
 
-    s > 0 lengthens the I-to-Q spacing, so the reading grows with s. Secant
-    steps from s = 0 and s = +-16 find the pair in four runs when the
-    adjuster is near linear.
+    s > 0 lengthens the I-to-Q spacing, so the reading grows with s. The first
+    run reads s = 0 and +-16, and each later run reads the two values around
+    the secant estimate and both preset candidates beside them.
     """
     readings = {}
 
     def error(value):
-        if value not in readings:
-            if len(readings) == runs:
-                raise RuntimeError(f"no lock code within {runs} chain runs: {sorted(readings)}")
-            readings[value] = chain_run(setup, value)
         return readings[value]["avg_x"] - readings[value]["avg_xb"]
 
-    low, high = None, None
-    probes = [0, -16 if error(0) > 0 else 16]
-    while True:
-        for value in probes:
-            if error(value) > 0 and (high is None or value < high):
-                high = value
-            if error(value) <= 0 and (low is None or value > low):
-                low = value
+    probes = [0, 16, -16]
+    for number in range(1, runs + 1):
+        readings.update(chain_run(setup, probes, number))
+        low = max((value for value in readings if error(value) <= 0), default=None)
+        high = min((value for value in readings if error(value) > 0), default=None)
         if low is not None and high is not None and high - low == 1:
-            break
-        if low is not None and high is not None:
+            fraction = -error(low) / (error(high) - error(low))
+            return low + fraction, readings, number
+        if low is not None and high is not None and low < high:
             estimate = low + (high - low) * -error(low) / (error(high) - error(low))
         else:
             near, far = sorted(readings, key=lambda value: abs(error(value)))[:2]
             estimate = near - error(near) * (far - near) / (error(far) - error(near))
         base = min(max(math.floor(estimate), -63), 62)
-        probes = [value for value in (base, base + 1) if value not in readings]
+        probes = [value for value in (base, base + 1, base - 3, base + 4)
+                  if -63 <= value <= 63 and value not in readings]
         if not probes:
             raise RuntimeError(f"lock code search stalled near s = {estimate:.2f}")
-        if low is not None and high is not None:
-            probes = [value for value in probes if low < value < high] or probes
-    fraction = -error(low) / (error(high) - error(low))
-    return low + fraction, readings
+    raise RuntimeError(f"no lock code within {runs} chain runs: {sorted(readings)}")
 
 
 def preset_value(lock):
@@ -323,12 +345,13 @@ def main():
     setup = Setup(args.behavioural)
 
     # lock code and preset
-    lock, readings = find_lock_code(setup)
+    lock, readings, runs = find_lock_code(setup)
     preset = preset_value(lock)
     if preset not in readings:
-        readings[preset] = chain_run(setup, preset)
+        runs += 1
+        readings.update(chain_run(setup, [preset], runs))
     print(f"corner {setup.corner}: lock code {lock:.2f}, preset s = {preset} "
-          f"({preset - lock:+.2f} LSB), {len(readings)} chain runs, "
+          f"({preset - lock:+.2f} LSB), {runs} chain runs reading {len(readings)} codes, "
           f"{cpu_seconds():.0f} CPU s so far")
 
     # closed loop

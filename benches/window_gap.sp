@@ -9,6 +9,9 @@ latch window gap at the trimmed code, 3.2 GHz input at 45 and 55% duty
 .param duty=0.45 magnitude=0 negative=0 range=3
 
 vsup  vdd  0   {vdd}
+* The divider's supply ramps up after the operating point, so that every
+* pass starts the divider from the same state.
+vdiv  vdd_div 0 pwl(0 0 50p 0 150p {vdd})
 vclk  src  0   pulse(0 {vdd} 100p 15p 15p {duty*312.5p-15p} 312.5p)
 rsrc  src  clkin 50
 
@@ -16,7 +19,7 @@ xbias     vbn vbp vdd 0 bias
 xreceiver clkin rx vdd 0 receiver
 xbalun    rx bp bn vbn vdd 0 balun
 xadjuster bp bn d0 d1 d2 d3 d4 d5 d6 r0 r1 ckp ckn vbn vbp vdd 0 adjuster
-xdivider  ckp ckn ip in qp qn vbp vdd 0 divider
+xdivider  ckp ckn ip in qp qn vbp vdd_div 0 divider
 
 * code and range
 vd0 d0 0 {vdd*(floor(magnitude/1)  - 2*floor(magnitude/2))}

@@ -23,11 +23,13 @@ xconv_q qp qn tq0 tq1 tq2 tq3 ph_q vdd vss converter
 xconv_ib in ip tib0 tib1 tib2 tib3 ph_ib vdd vss converter
 xconv_qb qn qp tqb0 tqb1 tqb2 tqb3 ph_qb vdd vss converter
 
-* output gates
-xgate_i ph_i en0 park out_i vdd vss gate
-xgate_q ph_q en1 park out_q vdd vss gate
-xgate_ib ph_ib en2 park out_ib vdd vss gate
-xgate_qb ph_qb en3 park out_qb vdd vss gate
+* enable retiming and output gates
+* Park reaches the gates directly, so it stays asynchronous.
+xretimer en0 en1 en2 en3 ph_i ph_q ph_ib ph_qb ret0 ret1 ret2 ret3 vdd vss retimer
+xgate_i ph_i ret0 park out_i vdd vss gate
+xgate_q ph_q ret1 park out_q vdd vss gate
+xgate_ib ph_ib ret2 park out_ib vdd vss gate
+xgate_qb ph_qb ret3 park out_qb vdd vss gate
 
 * update clock
 * Its 0.5 fF input is not yet matched on Q, Ib and Qb. Three dummy dividers

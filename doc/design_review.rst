@@ -35,8 +35,9 @@ The table lists the findings of the first reading, R1 to R10.
      - serious
      - The code moves only rising edges (starved pull-down, strong pull-up),
        so the clock windows can gap but never overlap.
-     - ``window_gap`` bench at tt: least gap 3.80 ps at 45% and 19.5 ps at
-       55% input duty, each at its trimmed code. The chain range cases at
+     - ``window_gap`` bench at tt: least gap 2.22 ps at 45% and 19.5 ps at
+       55% input duty, each at its trimmed code (3.80 ps at 45% before the
+       bank latches). The chain range cases at
        every corner are not built yet.
    * - R2
      - At 6.4 GHz, 55% duty, ss, a complement code loads both starved nodes,
@@ -46,7 +47,7 @@ The table lists the findings of the first reading, R1 to R10.
      - Sign-magnitude code with the other side's bank empty, so every
        starved ramp starts from the rail.
      - ``adjuster_sweep`` bench at tt: no reversal over the signed span
-       (62.6 ps) at 6.4 GHz. The chain sweep at every corner is not built
+       (64.1 ps) at 6.4 GHz. The chain sweep at every corner is not built
        yet.
    * - R3
      - Slow transistors with low passives shrink the step to 0.4 of its fast
@@ -104,17 +105,18 @@ The table lists the findings of the first reading, R1 to R10.
      - Tracking dithers across a major carry, and a break-before-make bank
        passes an extreme code while an edge is in flight.
      - moderate
-     - Make-before-break bank drivers with slow turn-off ramps (but see
-       case S2 below).
-     - Not covered yet. The glitch bench is not built yet.
+     - Each side's bank bits are written together in a short pulse after
+       that side's own rising edge, while the starved node is low (case S2
+       replaced the first make-before-break drivers).
+     - ``bank_carry`` bench (see S2). The glitch bench is not built yet.
    * - R10
      - If the decision is registered an edge late, a pair takes three cycles
        and lock from 4 LSB needs 21 cycles.
      - moderate
      - Code on the rising edge, comparator on the falling edge, capture on
        the next rising edge.
-     - ``loop`` bench at tt: lock asserted in update cycle 16 from 3.3 LSB
-       off.
+     - ``loop`` bench: lock asserted in update cycle 16 at tt, ss and ff,
+       from 3.1 to 3.5 LSB off.
 
 1.2 Second reading
 ------------------
@@ -147,15 +149,26 @@ reviewers.
        at the 31 to 32 carry, delaying the edge by up to 18.6 ps for
        several output cycles at every dither step.
      - serious
-     - Open. Retiming each side's bank bits on that side's clock, with fast
-       switches, is the intended fix.
-     - Not covered yet. The glitch bench is not built yet.
+     - Pulsed latches, one a bank bit and side, written 15 to 20 ps after
+       the side's rising output edge, drive the switches with fast edges.
+       The slow ramps are gone. A code edge that lands on the close of the
+       pulse can still latch a mixed word, which lasts one input cycle.
+     - ``bank_carry`` bench, 31 to 32 at 6.4 GHz and 15 to 16 at 3.2 GHz
+       over eight code phases. The worst edge outside the two settled
+       times fell from 44.2 ps to 0.12 ps (range 0) at tt. At range 3 one
+       phase of eight still gives one edge 15.7 ps late at tt (6.1 ps at
+       ss, 14.8 ps at ff), the mixed word above.
    * - S3
      - Gate enables reach the phase latches with no timing against their
        clocks, so an enable edge just before a rising edge can pass a runt.
      - serious
-     - Open. The final enable is to be retimed on I and then on each phase.
-     - Not covered yet.
+     - A retimer passes each enable through two flip-flops on rising I and
+       then one flip-flop clocked on its gate's falling edge, so the enable
+       moves just after the gate latch opens. Park stays asynchronous.
+     - ``enable_timing`` bench, 40 enable toggles at 3.2 GHz and 16 at
+       1.6 GHz output: no runt and a least pulse of 50.4% to 51.0% at tt,
+       ss and ff. Without the retimer a scan in 0.01 ps steps gave a 42.9%
+       pulse at tt from an enable edge 11.31 ps ahead of the clock.
    * - S4
      - The dynamic update divider can leak to a false edge while the input
        is stopped, which looks like a returning clock.

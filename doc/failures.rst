@@ -40,6 +40,21 @@ Failed measure reported as a generic error
    check ran first, so the message never named the measure. Measures are
    now checked before error lines.
 
+Bench step spacing kept from the old period
+   A bench that changed its period with ``alterparam`` kept its code steps
+   at the old spacing, so its range-0 figures meant nothing. The number of
+   cycles a step is now a parameter of its own.
+
+Pulse count check stricter than the stimulus
+   The enable bench first expected eight output pulses a toggle, but its
+   shortest bursts give six, so good runs aborted. It now asks for five.
+
+Loop bench timed out in CI
+   The first loop bench needed 1115 s of CPU at tt here and had not
+   finished after 60 minutes on the two-core CI machine. The loop now runs
+   at a 2 ps largest step, the chain runs read several codes each, and the
+   time-out allows for that machine.
+
 1.2 Clock path
 --------------
 
@@ -107,6 +122,33 @@ Trim bit drivers bouncing
 Vectors lost between transient runs
    ngspice drops the vectors of one ``tran`` when the next starts, so
    benches that step a code carry their results in ``set`` variables.
+
+Dynamic bank-bit flip-flops with no operating point
+   The first retimed bank used TSPC flip-flops, whose dynamic nodes float
+   at DC, and the operating point failed at tt. Static latches replaced
+   them.
+
+Clocked-inverter latch floating at cold ff
+   A clocked-inverter latch left a node between two off devices while it
+   held, and the operating point failed at ff and -40 C. The bank latches
+   pass data through transmission gates, with the feedback on at DC.
+
+Largest bank bit missed by the write pulse
+   The first write pulse reached the latches 20 ps after ckp through two
+   inverters, and one-fin latches drove the 16-fin bit-5 driver, so bit 5
+   was not written within the pulse. The pulse now comes straight from its
+   NOR gate, and the pass gates are sized to each driver.
+
+Window gap bisection misled by start-up
+   The bank latches power up in a random state, so some window_gap passes
+   timed a divider start-up crossing and the bisection went the wrong way.
+   The divider supply now ramps after the operating point, as in the
+   adjuster sweep.
+
+Enable flip-flops stuck mid-rail
+   The first retimer flip-flops had lvt keepers at 40 nm against one-fin
+   switches, so writes stalled near 0.45 V and the gates stayed open.
+   Longer rvt keepers (100 nm) with two-fin switches and drivers fixed it.
 
 1.3 Bias and update clock
 -------------------------
@@ -203,3 +245,14 @@ Gates shut at a preset start
    were still gated in the last update cycles of the loop bench. Preset
    codes now stand in for a finished calibration and the gates open at the
    first tracking pair.
+
+Lock never asserted at ff
+   With the bank latches and the enable retimer, the ff null moved to
+   0.1 LSB above a code (s = 7.10). The detector's reading lags a code step
+   by about that much, so tracking circled over s = 6, 7 and 8, and the rule
+   of three pairs with no two steps in one direction did not fire within
+   the 16 update cycles. Only a
+   third step in one direction now counts against lock (and drops it in a
+   forced fast gear). A logic test with a lagging detector circles over
+   three codes and locks in the 16th update cycle, where the old rule had
+   not locked after 16 cycles.

@@ -38,19 +38,31 @@ about three times faster than planned.
 1.2 Whole generator
 -------------------
 
-The top level holds 1038 BSIM-CMG devices. In the open-loop chain runs of
-the loop bench it took about 4.5 ms of CPU per time point (3.4 iterations
-per point). One chain run covers 10 ns from a cold start (the bias starts
-from zero in 5 to 7 ns) and costs about 60 s, and the lock-code search
-needs four or five of them, plus one at the preset code. The closed loop covers 179 ns, about 185,000
-time points.
+The top level holds 1338 BSIM-CMG devices. The loop bench runs it with a
+2 ps largest step, about 78 points an input period at 6.4 GHz. Against a
+1 ps step, a 10 ns chain run gave the same XOR less XNOR reading within
+0.04 ps of spacing for 62% of the CPU, and the whole loop at tt gave the
+same lock cycle, a residual of 1.526 ps against 1.527 ps and the same
+power (first generator, without the bank latches and the enable retimer).
+A 3 ps step moved the lock code found by the chain runs by 0.8 LSB and
+was not taken.
+
+The lock-code search reads several codes in one run. The first code holds
+through the 10 ns start-up (the bias starts from zero in 5 to 7 ns), and
+each later code holds for 2.5 ns, of which the last four output periods
+are averaged. Two runs (s = 0 and +-16, then the two codes around the
+secant estimate and both preset candidates) usually find the pair, and a
+third is needed where the first estimate misses. The closed loop covers
+183 ns, about 105,000 time points.
 
 1.3 CPU of each bench
 ---------------------
 
 The table gives the CPU of each bench at the typical corner, as measured by
-``signoff sim`` runs of the first loop (user plus system time of signoff and
-its ngspice runs).
+``signoff sim`` runs (user plus system time of signoff and its ngspice
+runs). The loop figure is from the run with the bank latches, the enable
+retimer and the present lock rule, with three corners and other benches
+sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -62,7 +74,7 @@ its ngspice runs).
    * - ``balun``
      - 4
    * - ``adjuster``
-     - 29
+     - 25
    * - ``divider``
      - 45
    * - ``bias``
@@ -84,17 +96,32 @@ its ngspice runs).
    * - ``update_divider``
      - 120
    * - ``window_gap``
-     - 49
+     - 75
    * - ``adjuster_sweep``
-     - 57
+     - 68
    * - ``detector_step``
      - 117
+   * - ``bank_carry``
+     - 63
+   * - ``enable_timing``
+     - 63
    * - ``loop`` (chain runs, then the closed loop)
-     - 1115 (307 + 808)
+     - 629 (102 + 527)
 
-The loop bench runs at every corner in CI, and the three corners run in
-parallel, so CI spends about 25 minutes of wall time on it. The block
-benches are not run by ``signoff run``, because no row of the
-specification reads their figures yet. The update divider bench is the
-longest block bench because of its two 1 us holds at a 5 ps step.
+The loop took 609 s at ss and 720 s at ff in the same runs, where ff
+needed a third chain run.
 
+1.4 CI time
+-----------
+
+The CI machine has two cores, so ``signoff run`` runs two corners of the
+loop at a time. The first loop bench, at 1115 s of CPU here with a 1 ps
+step and one code a chain run, had not finished at tt after 60 minutes
+there, so that machine runs this bench at least 3.2 times slower than
+this one. The same ``.ci/run``, pinned to two cores of this machine, took
+40 minutes in all. Taking a factor of 3.5, the present loop needs about
+40 minutes a corner there (720 s at ff) and the whole of CI about 80
+minutes. The loop bench's time-out is set to
+90 minutes. Both exceed the 30 minutes that CI aims at, and the run of
+more than 30 minutes a corner stands in ``signoff/pending`` until the
+settling run on the model replaces most of it.

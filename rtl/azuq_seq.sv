@@ -142,6 +142,7 @@ module azuq_seq #(
     logic [3:0]  trim_code [4];
     logic        prev_up;
     logic        prev_down;
+    logic        prev_repeat;
     logic [1:0]  lock_count;
     logic [1:0]  frame_pair;
     logic [1:0]  frame_count;
@@ -309,6 +310,7 @@ module azuq_seq #(
     logic       pair_duty;
     logic       pair_monitor;
     logic       same_way;
+    logic       third_way;
     logic [1:0] duty_index;
     logic [4:0] vote_s_next;
     logic [4:0] vote_duty_next;
@@ -327,6 +329,7 @@ module azuq_seq #(
         pair_duty      = !fast_gear && frame_pair == 2'd2;
         pair_monitor   = !fast_gear && frame_pair == 2'd3;
         same_way       = (too_low && prev_up) || (too_high && prev_down);
+        third_way      = same_way && prev_repeat;
 
         case (frame_count)
             2'd0:    duty_index = 2'd0;
@@ -343,9 +346,12 @@ module azuq_seq #(
         duty_down      = pair_duty && vote_duty_next == VOTE_DOWN;
         monitor_flag   = pair_monitor && (sel == SEL_HIGH ? too_high : too_low);
 
-        lock_gain      = pair_quad && !locked && !same_way && lock_count == 2'd2;
+        // A detector whose reading lags the last step by a fraction of an
+        // LSB dithers over three codes when the null sits near a code, so
+        // only a third step in one direction counts against lock.
+        lock_gain      = pair_quad && !locked && !third_way && lock_count == 2'd2;
         lock_drop      = locked && (monitor_flag
-                                    || (pair_quad && fast_gear && same_way)
+                                    || (pair_quad && fast_gear && third_way)
                                     || (slow_up && slow_last_up)
                                     || (slow_down && slow_last_down));
         locked_next    = (locked && !lock_drop) || lock_gain;
@@ -389,6 +395,7 @@ module azuq_seq #(
             monitor_toggle    <= 1'b0;
             prev_up           <= 1'b0;
             prev_down         <= 1'b0;
+            prev_repeat       <= 1'b0;
             lock_count        <= 2'd0;
             frame_pair        <= 2'd0;
             frame_count       <= 2'd0;
@@ -455,6 +462,7 @@ module azuq_seq #(
                 lock_count     <= 2'd0;
                 prev_up        <= 1'b0;
                 prev_down      <= 1'b0;
+                prev_repeat    <= 1'b0;
                 fast_gear      <= gear_force != GEAR_SLOW;
                 frame_pair     <= 2'd0;
                 vote_s         <= 5'd0;
@@ -586,19 +594,20 @@ module azuq_seq #(
                         end else begin
                             // Both rails of s were the last trial, so the last
                             // decision there is known without a check.
-                            s          <= s_final;
-                            state      <= TRACK;
-                            sel        <= SEL_QUAD;
-                            cal_done   <= 1'b1;
-                            cal_fail   <= cal_fail || adjust_fail;
-                            cal_valid  <= !(cal_fail || adjust_fail);
-                            gate_auto  <= !(cal_fail || adjust_fail);
-                            locked     <= 1'b0;
-                            lock_count <= 2'd0;
-                            prev_up    <= 1'b0;
-                            prev_down  <= 1'b0;
-                            fast_gear  <= gear_force != GEAR_SLOW;
-                            frame_pair <= 2'd0;
+                            s           <= s_final;
+                            state       <= TRACK;
+                            sel         <= SEL_QUAD;
+                            cal_done    <= 1'b1;
+                            cal_fail    <= cal_fail || adjust_fail;
+                            cal_valid   <= !(cal_fail || adjust_fail);
+                            gate_auto   <= !(cal_fail || adjust_fail);
+                            locked      <= 1'b0;
+                            lock_count  <= 2'd0;
+                            prev_up     <= 1'b0;
+                            prev_down   <= 1'b0;
+                            prev_repeat <= 1'b0;
+                            fast_gear   <= gear_force != GEAR_SLOW;
+                            frame_pair  <= 2'd0;
                         end
                     end
 
@@ -624,10 +633,11 @@ module azuq_seq #(
                     // Fast gear or slow-gear frames
                     default: begin
                         if (pair_quad) begin
-                            prev_up   <= too_low;
-                            prev_down <= too_high;
+                            prev_up     <= too_low;
+                            prev_down   <= too_high;
+                            prev_repeat <= same_way;
                             if (!locked)
-                                lock_count <= (same_way || lock_count == 2'd2) ? 2'd0 : lock_count + 2'd1;
+                                lock_count <= (third_way || lock_count == 2'd2) ? 2'd0 : lock_count + 2'd1;
                         end
 
                         if (pair_quad && fast_gear) begin

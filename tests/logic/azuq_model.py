@@ -32,8 +32,12 @@ class AnalogPath:
     """Quadrature spacing and duty cycles seen by the comparator."""
 
     def __init__(self, spacing_error_ps=0.0, duty_pct=(50.0, 50.0, 50.0, 50.0),
-                 offset_ps=0.05, offset_pct=0.02, step_ps=None, input_duty_pct=50.0):
+                 offset_ps=0.05, offset_pct=0.02, step_ps=None, input_duty_pct=50.0,
+                 lag=0.0):
         self.spacing_error_ps = spacing_error_ps
+        self.lag = lag
+        self.lag_ps = 0.0
+        self.last_code = None
         self.duty_pct = list(duty_pct)
         self.offset_ps = offset_ps
         self.offset_pct = offset_pct
@@ -61,8 +65,17 @@ class AnalogPath:
         return self.duty_pct[index] + TRIM_STEP_PCT * (trim - 8)
 
     def comparator(self, sel, swap, code, range_code, trims):
-        """Return cmp; trims are ordered I, Q, Ib, Qb."""
-        error = self.spacing_ps(code, range_code)
+        """Return cmp; trims are ordered I, Q, Ib, Qb.
+
+        A detector with lag keeps reading that fraction of the last code step
+        until the code moves again.
+        """
+        if code != self.last_code:
+            if self.last_code is not None:
+                self.lag_ps = self.lag * (self.spacing_ps(self.last_code, range_code)
+                                          - self.spacing_ps(code, range_code))
+            self.last_code = code
+        error = self.spacing_ps(code, range_code) + self.lag_ps
         duty = [self.duty(i, trims[i]) for i in range(4)]
         offset = self.offset_ps
         if sel == 0:

@@ -44,6 +44,24 @@ async def preset_locks_within_16_cycles(dut):
     assert abs(s - NULL_S) <= 1, f"locked at s = {s}, null {NULL_S}"
     dut._log.info("locked after %d update cycles at s = %d", update.rising_edges, s)
 
+
+@cocotb.test()
+async def lagging_detector_locks_within_16_cycles(dut):
+    # Null 0.1 LSB above a code, read with a quarter of the last step still
+    # present, so tracking circles over three codes around the null.
+    path = AnalogPath(spacing_error_ps=-(PRESET_S + 3.1) * ADJUSTER_STEP_PS[3],
+                      offset_ps=0.01, lag=0.25)
+    update = await start(dut, path)
+    codes = []
+    while int(dut.locked.value) == 0:
+        await RisingEdge(dut.upd_clk)
+        await ReadOnly()
+        codes.append(signed_code(int(dut.code.value)))
+        assert update.rising_edges <= 16, f"no lock within 16 update cycles, codes {codes}"
+    turn = codes.index(max(codes))
+    assert min(codes[turn:]) < max(codes) - 1, f"no three-code dither before lock, codes {codes}"
+    dut._log.info("locked after %d update cycles, codes %s", update.rising_edges, codes)
+
 # -----------------------------------------------------------------------------
 # Phase-aligned clocks
 # -----------------------------------------------------------------------------
