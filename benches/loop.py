@@ -182,6 +182,8 @@ def find_lock_code(setup, runs=4):
             estimate = low + (high - low) * -error(low) / (error(high) - error(low))
         else:
             near, far = sorted(readings, key=lambda value: abs(error(value)))[:2]
+            if error(far) == error(near):
+                raise RuntimeError(f"equal readings at s = {near} and {far}")
             estimate = near - error(near) * (far - near) / (error(far) - error(near))
         base = min(max(math.floor(estimate), -63), 62)
         probes = [value for value in (base, base + 1, base - 3, base + 4)
