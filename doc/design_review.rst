@@ -35,10 +35,9 @@ The table lists the findings of the first reading, R1 to R10.
      - serious
      - The code moves only rising edges (starved pull-down, strong pull-up),
        so the clock windows can gap but never overlap.
-     - ``window_gap`` bench at tt: least gap 2.22 ps at 45% and 19.5 ps at
-       55% input duty, each at its trimmed code (3.80 ps at 45% before the
-       bank latches). The chain range cases at
-       every corner are not built yet.
+     - ``window_gap`` bench: least gap at 45% and 55% input duty, each at
+       its trimmed code, 3.81 and 19.5 ps at tt, 13.2 and 17.5 ps at ss,
+       9.4 and 5.0 ps at ff. The chain range cases are not built yet.
    * - R2
      - At 6.4 GHz, 55% duty, ss, a complement code loads both starved nodes,
        and beyond mid-scale the slowed node misses the rail in the short
@@ -46,9 +45,9 @@ The table lists the findings of the first reading, R1 to R10.
      - serious
      - Sign-magnitude code with the other side's bank empty, so every
        starved ramp starts from the rail.
-     - ``adjuster_sweep`` bench at tt: no reversal over the signed span
-       (64.1 ps) at 6.4 GHz. The chain sweep at every corner is not built
-       yet.
+     - ``adjuster_sweep`` bench at 6.4 GHz, 50% and 55% input duty: no
+       reversal at tt, ss or ff (span 62.6, 100.2 and 58.3 ps at 50%).
+       The chain sweep with mismatch is not built yet.
    * - R3
      - Slow transistors with low passives shrink the step to 0.4 of its fast
        value, so one setting reaches only 10 ps of the 22.1 ps needed.
@@ -105,9 +104,8 @@ The table lists the findings of the first reading, R1 to R10.
      - Tracking dithers across a major carry, and a break-before-make bank
        passes an extreme code while an edge is in flight.
      - moderate
-     - Each side's bank bits are written together in a short pulse after
-       that side's own rising edge, while the starved node is low (case S2
-       replaced the first make-before-break drivers).
+     - Make-before-break bank drivers with slow turn-off ramps (but see
+       case S2 below).
      - ``bank_carry`` bench (see S2). The glitch bench is not built yet.
    * - R10
      - If the decision is registered an edge late, a pair takes three cycles
@@ -115,8 +113,8 @@ The table lists the findings of the first reading, R1 to R10.
      - moderate
      - Code on the rising edge, comparator on the falling edge, capture on
        the next rising edge.
-     - ``loop`` bench: lock asserted in update cycle 16 at tt, ss and ff,
-       from 3.1 to 3.5 LSB off.
+     - ``loop`` bench: lock asserted in update cycle 16 at tt and ff and 14
+       at ss, from 3.0 to 3.4 LSB off.
 
 1.2 Second reading
 ------------------
@@ -149,15 +147,19 @@ reviewers.
        at the 31 to 32 carry, delaying the edge by up to 18.6 ps for
        several output cycles at every dither step.
      - serious
-     - Pulsed latches, one a bank bit and side, written 15 to 20 ps after
-       the side's rising output edge, drive the switches with fast edges.
-       The slow ramps are gone. A code edge that lands on the close of the
-       pulse can still latch a mixed word, which lasts one input cycle.
-     - ``bank_carry`` bench, 31 to 32 at 6.4 GHz and 15 to 16 at 3.2 GHz
-       over eight code phases. The worst edge outside the two settled
-       times fell from 44.2 ps to 0.12 ps (range 0) at tt. At range 3 one
-       phase of eight still gives one edge 15.7 ps late at tt (6.1 ps at
-       ss, 14.8 ps at ff), the mixed word above.
+     - Open. Pulsed latches that wrote each side's bank bits together just
+       after that side's rising edge were tried and taken out again. They
+       cut the carry excursion at range 0 from 44.2 ps to 0.12 ps at tt,
+       but a code edge on the close of the pulse still latched a mixed word
+       for one input cycle (15.7 ps at range 3). At ss and 6.4 GHz the code
+       sweep gave three reversals at 50% and three at 55% duty, all at
+       magnitudes of 44 and above, where the shortened clock high time
+       ends the write pulse close to the starved node's rise (the suspected
+       cause, not proven).
+     - ``bank_carry`` bench, kept as the row ``review_bank_carry``: 31 to 32
+       at 6.4 GHz and 15 to 16 at 3.2 GHz over eight code phases, worst edge
+       outside the two settled times 44.2 ps at tt, 30.8 ps at ss and
+       41.8 ps at ff, listed as not met.
    * - S3
      - Gate enables reach the phase latches with no timing against their
        clocks, so an enable edge just before a rising edge can pass a runt.

@@ -140,10 +140,24 @@ Largest bank bit missed by the write pulse
    NOR gate, and the pass gates are sized to each driver.
 
 Window gap bisection misled by start-up
-   The bank latches power up in a random state, so some window_gap passes
-   timed a divider start-up crossing and the bisection went the wrong way.
-   The divider supply now ramps after the operating point, as in the
-   adjuster sweep.
+   With the pulsed bank latches, which power up in a random state, some
+   window_gap passes timed a divider start-up crossing and the bisection
+   went the wrong way. The divider supply now ramps after the operating
+   point, as in the adjuster sweep.
+
+Pulsed bank latches not monotonic at ss
+   The pulsed latches written just after each side's rising edge removed
+   the long carry excursion, but at ss and 6.4 GHz the code sweep gave
+   three reversals at each of 50% and 55% duty, at magnitudes of 44 and
+   above. Feeding each latch back from its own small inverter instead of
+   the switch gate fixed the operating point of the adjuster bench at ss,
+   not the reversals. The latches were taken out and the make-before-break
+   drivers restored, so the carry case stays open.
+
+Adjuster sweep timing start-up crossings at ss
+   The sweep took the second I rise, which at ss is still a start-up
+   crossing of the divider that no code moves. It now takes the third, and
+   runs at 55% as well as 50% input duty.
 
 Enable flip-flops stuck mid-rail
    The first retimer flip-flops had lvt keepers at 40 nm against one-fin
@@ -247,12 +261,12 @@ Gates shut at a preset start
    first tracking pair.
 
 Lock never asserted at ff
-   With the bank latches and the enable retimer, the ff null moved to
-   0.1 LSB above a code (s = 7.10). The detector's reading lags a code step
-   by about that much, so tracking circled over s = 6, 7 and 8, and the rule
-   of three pairs with no two steps in one direction did not fire within
-   the 16 update cycles. Only a
+   With the enable retimer the ff null sat within 0.1 LSB of a code
+   (s = 7.10 with the pulsed bank latches, 7.03 without them). The
+   detector's reading lags a code step by about that much, so tracking
+   circled over s = 6, 7 and 8, and the rule of three pairs with no two
+   steps in one direction did not fire within the 16 update cycles. Only a
    third step in one direction now counts against lock (and drops it in a
-   forced fast gear). A logic test with a lagging detector circles over
-   three codes and locks in the 16th update cycle, where the old rule had
-   not locked after 16 cycles.
+   forced fast gear). The ff loop circles the same way and locks in the
+   16th update cycle, and a logic test with a lagging detector does the
+   same where the old rule had not locked after 16 cycles.

@@ -38,13 +38,12 @@ about three times faster than planned.
 1.2 Whole generator
 -------------------
 
-The top level holds 1338 BSIM-CMG devices. The loop bench runs it with a
+The top level holds 1214 BSIM-CMG devices. The loop bench runs it with a
 2 ps largest step, about 78 points an input period at 6.4 GHz. Against a
 1 ps step, a 10 ns chain run gave the same XOR less XNOR reading within
 0.04 ps of spacing for 62% of the CPU, and the whole loop at tt gave the
 same lock cycle, a residual of 1.526 ps against 1.527 ps and the same
-power (first generator, without the bank latches and the enable retimer).
-A 3 ps step moved the lock code found by the chain runs by 0.8 LSB and
+power (first generator, without the enable retimer). A 3 ps step moved the lock code found by the chain runs by 0.8 LSB and
 was not taken.
 
 The lock-code search reads several codes in one run. The first code holds
@@ -60,9 +59,9 @@ third is needed where the first estimate misses. The closed loop covers
 
 The table gives the CPU of each bench at the typical corner, as measured by
 ``signoff sim`` runs (user plus system time of signoff and its ngspice
-runs). The loop figure is from the run with the bank latches, the enable
-retimer and the present lock rule, with three corners and other benches
-sharing the machine.
+runs). The loop figure is from the run with the enable retimer and the
+present lock rule, with three corners and other benches sharing the
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +73,7 @@ sharing the machine.
    * - ``balun``
      - 4
    * - ``adjuster``
-     - 25
+     - 18
    * - ``divider``
      - 45
    * - ``bias``
@@ -96,20 +95,22 @@ sharing the machine.
    * - ``update_divider``
      - 120
    * - ``window_gap``
-     - 75
-   * - ``adjuster_sweep``
-     - 68
+     - 38
+   * - ``adjuster_sweep`` (50% and 55% duty)
+     - 103
    * - ``detector_step``
      - 117
    * - ``bank_carry``
-     - 63
+     - 31
    * - ``enable_timing``
-     - 63
+     - 70
    * - ``loop`` (chain runs, then the closed loop)
-     - 629 (102 + 527)
+     - 793 (124 + 669)
 
-The loop took 609 s at ss and 720 s at ff in the same runs, where ff
-needed a third chain run.
+The loop took 767 s at ss and 850 s at ff in the same runs. Each run shared
+the machine with seven other simulations. On a quieter machine the loop
+took 629 s at tt while the adjuster still held the pulsed bank latches (124
+devices more).
 
 1.4 CI time
 -----------
@@ -119,9 +120,11 @@ loop at a time. The first loop bench, at 1115 s of CPU here with a 1 ps
 step and one code a chain run, had not finished at tt after 60 minutes
 there, so that machine runs this bench at least 3.2 times slower than
 this one. The same ``.ci/run``, pinned to two cores of this machine, took
-40 minutes in all. Taking a factor of 3.5, the present loop needs about
-40 minutes a corner there (720 s at ff) and the whole of CI about 80
-minutes. The loop bench's time-out is set to
-90 minutes. Both exceed the 30 minutes that CI aims at, and the run of
-more than 30 minutes a corner stands in ``signoff/pending`` until the
-settling run on the model replaces most of it.
+40 minutes in all, and 24 minutes with the present loop bench (while the
+adjuster still held the pulsed bank latches). Taking a factor of 3.5 on
+the CPU of a quiet run (about 700 s a corner), the loop needs about 40
+minutes a corner there and the whole of CI about 80 minutes. The loop
+bench's time-out is set to 90 minutes. Both exceed the 30 minutes that CI
+aims at, and the run of more than 30 minutes a corner stands in
+``signoff/pending`` until the settling run on the model replaces most of
+it.

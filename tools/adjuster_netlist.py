@@ -34,12 +34,6 @@ for name in ["d0", "d1", "d2", "d3", "d4", "d5", "d6", "r0", "r1"]:
     w(f"Np{name}b {name}_buf {name}_inv vdd vdd pmos_lvt l=20n nfin=2")
     net(f"{name}_inv", f"{name}_buf")
 w("")
-w("* bit complements for the bank NOR gates")
-for k in range(6):
-    w(f"Nnd{k}c d{k}_bar d{k}_buf vss vss nmos_lvt l=20n nfin=2")
-    w(f"Npd{k}c d{k}_bar d{k}_buf vdd vdd pmos_lvt l=20n nfin=2")
-    net(f"d{k}_bar")
-w("")
 w("* side select, d6 low loads the ckp bank")
 w("Nnside side_p d6_buf vss vss nmos_lvt l=20n nfin=2")
 w("Npside side_p d6_buf vdd vdd pmos_lvt l=20n nfin=2")
@@ -62,7 +56,7 @@ w("Nnde3 en_d   nand_d vss    vss nmos_lvt l=20n nfin=2")
 w("Npde3 en_d   nand_d vdd    vdd pmos_lvt l=20n nfin=2")
 net("r0_not", "r1_not", "en_b", "nand_b", "nand_d", "nand_m", "en_d")
 
-for side, inp, ck, off, sidename in [("p", "inn", "ckp", "d6_buf", "ckp"), ("n", "inp", "ckn", "side_p", "ckn")]:
+for side, inp, ck, sel, sidename in [("p", "inn", "ckp", "side_p", "ckp"), ("n", "inp", "ckn", "d6_buf", "ckn")]:
     slow = f"slow_{side}"
     foot = f"foot_{side}"
     w("")
@@ -113,53 +107,22 @@ for side, inp, ck, off, sidename in [("p", "inn", "ckp", "d6_buf", "ckp"), ("n",
         w(f"Cb{k}_{side}  cap{k}_{side} vss {cval}")
         net(f"gate{k}_{side}", f"cap{k}_{side}")
     w("")
-    w("* bank write pulse")
-    w("* The bank bits are latched during a short pulse just after each rising")
-    w("* output edge, so the whole bank switches at once while the starved node")
-    w("* is low. A capacitor that connects then takes no charge, because an off")
-    w("* capacitor sits at ground. A plain transparent latch was not used, since")
-    w("* the code arrives at any phase and a bit passed late in the high phase")
-    w("* would switch the bank while the node rises.")
-    w(f"Ncin_{side} ckb_{side} {ck} vss vss nmos_lvt l=20n nfin=2   $ 2 fins: light load on the output")
-    w(f"Ncip_{side} ckb_{side} {ck} vdd vdd pmos_lvt l=20n nfin=2")
-    for i, (a_, b_) in enumerate([(f"ckb_{side}", f"dl1_{side}"), (f"dl1_{side}", f"dl2_{side}"), (f"dl2_{side}", f"dl3_{side}")]):
-        note = "   $ three stages set the pulse width" if i == 0 else ""
-        w(f"Nd{i + 1}n_{side} {b_} {a_} vss vss nmos_lvt l=20n nfin=1{note}")
-        w(f"Nd{i + 1}p_{side} {b_} {a_} vdd vdd pmos_lvt l=20n nfin=1")
-    w(f"Nwn1_{side} en_{side} ckb_{side} vss vss nmos_lvt l=20n nfin=3   $ 3 fins: twelve latch gates")
-    w(f"Nwn2_{side} en_{side} dl3_{side} vss vss nmos_lvt l=20n nfin=3")
-    w(f"Nwp1_{side} wrm_{side} ckb_{side} vdd vdd pmos_lvt l=20n nfin=6")
-    w(f"Nwp2_{side} en_{side} dl3_{side} wrm_{side} vdd pmos_lvt l=20n nfin=6")
-    w(f"Nen_{side}  enb_{side} en_{side} vss vss nmos_lvt l=20n nfin=4   $ 4 fins: twelve latch gates")
-    w(f"Nep_{side}  enb_{side} en_{side} vdd vdd pmos_lvt l=20n nfin=4")
-    net(f"ckb_{side}", f"dl1_{side}", f"dl2_{side}", f"dl3_{side}", f"wrm_{side}", f"en_{side}", f"enb_{side}")
-    w("")
-    w("* bank bit latches, NOR of the complements, gate low loads the capacitor")
-    w("* Transmission-gate latches leave no node between two off devices while")
-    w("* the latch holds, which the cold ff operating point needs.")
+    w("* bank drivers, make before break")
+    w("* A NAND pulls each switch gate down through strong devices and lets it")
+    w("* rise through a 1.5 uA limiter, so a switch turns on at once and turns off")
+    w("* over a ramp estimated at 0.2 ns (d0) to 1 ns (d5) from the gate load and")
+    w("* the limiter current. Dummy gates to even out the ramps were left out")
+    w("* because a device with drain tied to source made the operating point")
+    w("* singular at ff.")
     for k in range(6):
         u = 2 ** k
-        d = f"on{k}_{side}"
-        m = f"m{k}_{side}"
         g = f"gate{k}_{side}"
-        drive = [1, 1, 2, 2, 4, 6][k]
-        write = [2, 2, 2, 2, 2, 3][k]
-        note = f"   $ {drive} fin{'s' if drive > 1 else ''}: switch gate of {2 * u} fins"
-        wnote = f"   $ {write} fin{'s' if write > 1 else ''}: writes the driver within the pulse"
-        w(f"* bit {k}")
-        w(f"Npa{k}_{side}  nr{k}_{side} d{k}_bar vdd vdd pmos_lvt l=20n nfin={2 * write}   $ series pair matches the pull-down")
-        w(f"Npb{k}_{side}  {d} {off} nr{k}_{side} vdd pmos_lvt l=20n nfin={2 * write}")
-        w(f"Nna{k}_{side}  {d} d{k}_bar vss vss nmos_lvt l=20n nfin={write}")
-        w(f"Nnb{k}_{side}  {d} {off} vss vss nmos_lvt l=20n nfin={write}")
-        w(f"Nta{k}_{side}  {d} en_{side} {m} vss nmos_lvt l=20n nfin={write}{wnote}")
-        w(f"Ntb{k}_{side}  {d} enb_{side} {m} vdd pmos_lvt l=20n nfin={write}")
-        w(f"Nka{k}_{side}  ka{k}_{side} {g} vdd vdd pmos_lvt l=20n nfin=1")
-        w(f"Nkb{k}_{side}  {m} en_{side} ka{k}_{side} vdd pmos_lvt l=20n nfin=1")
-        w(f"Nkc{k}_{side}  {m} enb_{side} kb{k}_{side} vss nmos_lvt l=20n nfin=1")
-        w(f"Nkd{k}_{side}  kb{k}_{side} {g} vss vss nmos_lvt l=20n nfin=1")
-        w(f"Ndn{k}_{side}  {g} {m} vss vss nmos_lvt l=20n nfin={drive}{note}")
-        w(f"Ndp{k}_{side}  {g} {m} vdd vdd pmos_lvt l=20n nfin={drive}")
-        net(d, f"nr{k}_{side}", m, f"ka{k}_{side}", f"kb{k}_{side}")
+        w(f"Nlim{k}_{side} up{k}_{side} vbp vdd vdd pmos_rvt l=100n nfin=1")
+        w(f"Npa{k}_{side}  {g} d{k}_buf up{k}_{side} vdd pmos_lvt l=20n nfin=1")
+        w(f"Npb{k}_{side}  {g} {sel} up{k}_{side} vdd pmos_lvt l=20n nfin=1")
+        w(f"Nna{k}_{side}  {g} d{k}_buf dn{k}_{side} vss nmos_lvt l=20n nfin=2")
+        w(f"Nnb{k}_{side}  dn{k}_{side} {sel} vss vss nmos_lvt l=20n nfin=2")
+        net(f"up{k}_{side}", f"dn{k}_{side}")
 
 w("")
 w(rule)

@@ -10,9 +10,8 @@ A common-gate/common-source active balun drives a master-slave static CML
 divide-by-two. The master samples while ckp is high and the slave while ckn
 is high, so the I-to-Q spacing equals ckp's high time. A duty-cycle adjuster
 ahead of the divider moves only the rising edges of ckp and ckn, and the
-quadrature loop trims it. Its capacitor bank is rewritten only in a short
-pulse after each side's own rising edge. An XOR of I and Q, RC averages and
-a StrongARM comparator measure the error, and a TSPC divide-by-32 of I
+quadrature loop trims it. An XOR of I and Q, RC averages and a StrongARM
+comparator measure the error, and a TSPC divide-by-32 of I
 clocks the controller. The gate enables pass through a retimer on the
 phases (two flip-flops on I, then one on each gate's falling edge), while
 park reaches the gates directly.
@@ -43,22 +42,22 @@ yet stand in `signoff/pending`.
 
 The whole-generator figures come from the loop bench at tt on 2026-12-21
 (`make loop C=tt`, 6.4 GHz input at 50% duty, 10 fF on each output, preset
-3.5 LSB from the lock code). The block figures come from each block's own
+3.4 LSB from the lock code). The block figures come from each block's own
 testbench at tt on the same day (`make bench B=NAME C=tt`).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock asserted, from 3.5 LSB off | update cycle 16, held | within 16 cycles | loop, tt, schematic with logic |
-| Largest rising-edge spacing error at the pins, last four update cycles | 1.53 ps | 2.5 ps | loop, tt, schematic with logic |
-| I-to-Q error at the pins while dithering | -0.15 to +0.28 ps | | loop, tt, schematic with logic |
-| Output duty cycle at the pins, untrimmed (trims at 8) | 51.02 to 51.15% | 50 +- 1.5% after trim | loop, tt, schematic with logic |
-| Supply power of the analog blocks at 3.2 GHz output | 0.72 mW | 3 mW | loop, tt, schematic with logic |
-| Adjuster reach and mean step, range 3 (x8) at 3.2 GHz input | 31.8 ps, 0.51 ps | 20 ps, 1 ps | adjuster, tt, schematic |
-| Adjuster reach and mean step, range 2 (x4) | 60.9 ps, 0.97 ps | | adjuster, tt, schematic |
-| Falling-edge shift of ckp over the code | 6.7 ps | | adjuster, tt, schematic |
-| Least ckp/ckn window gap at the trimmed code, 3.2 GHz input, 45% and 55% duty | 2.22 ps, 19.5 ps | not negative | window_gap, tt, schematic |
-| Reversals over the code span at 6.4 GHz, range 3 | 0 (span 64.1 ps) | 0 | adjuster_sweep, tt, schematic |
-| Worst edge outside the settled times at a code carry, range 0 at 3.2 GHz and range 3 at 6.4 GHz | 0.12 ps, 15.7 ps (one edge) | 2.5 ps | bank_carry, tt, schematic |
+| Lock asserted, from 3.4 LSB off | update cycle 16, held | within 16 cycles | loop, tt, schematic with logic |
+| Largest rising-edge spacing error at the pins, last four update cycles | 1.52 ps | 2.5 ps | loop, tt, schematic with logic |
+| I-to-Q error at the pins while dithering | -0.24 to +0.27 ps | | loop, tt, schematic with logic |
+| Output duty cycle at the pins, untrimmed (trims at 8) | 51.04 to 51.14% | 50 +- 1.5% after trim | loop, tt, schematic with logic |
+| Supply power of the analog blocks at 3.2 GHz output | 0.69 mW | 3 mW | loop, tt, schematic with logic |
+| Adjuster reach and mean step, range 3 (x8) at 3.2 GHz input | 31.6 ps, 0.51 ps | 20 ps, 1 ps | adjuster, tt, schematic |
+| Adjuster reach and mean step, range 2 (x4) | 60.2 ps, 0.96 ps | | adjuster, tt, schematic |
+| Falling-edge shift of ckp over the code | 3.9 ps | | adjuster, tt, schematic |
+| Least ckp/ckn window gap at the trimmed code, 3.2 GHz input, 45% and 55% duty | 3.81 ps, 19.5 ps | not negative | window_gap, tt, schematic |
+| Reversals over the code span at 6.4 GHz, range 3, 50% and 55% duty | 0 (span 62.6 ps), 0 | 0 | adjuster_sweep, tt, schematic |
+| Worst edge outside the settled times at a code carry, range 0 at 3.2 GHz and range 3 at 6.4 GHz | 44.2 ps, 7.4 ps | 2.5 ps (not met, listed) | bank_carry, tt, schematic |
 | Shortest output pulse and runts, enables toggled over the phase cycle at 3.2 GHz output | 50.6%, 0 | 40%, 0 | enable_timing, tt, schematic |
 | Enable retimer latency and supply power at 3.2 GHz output | 1.9 to 2.8 cycles, 18.5 uW | | enable_timing, tt, schematic |
 | Divider output at 6.4 and 3.2 GHz input | 3.200, 1.600 GHz | fin/2 | divider, tt, schematic |
@@ -75,9 +74,11 @@ testbench at tt on the same day (`make bench B=NAME C=tt`).
 | Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, tt, schematic |
 | Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, tt, schematic |
 
-The loop bench at ss and ff, run the same day, also locks in update cycle
-16: at ss with 1.79 ps of largest spacing error and 0.61 mW, and at ff with
-1.10 ps and 0.90 mW (schematic with logic). The
+The loop bench at ss and ff, run the same day, also locks: at ss in update
+cycle 14 with 2.21 ps of largest spacing error and 0.59 mW, and at ff in
+update cycle 16 with 1.04 ps and 0.87 mW (schematic with logic). At ff the
+code circles over three values before lock, the case that the lock rule
+allows for. The
 figure shows the run at tt: the adjuster value steps down from its preset
 and dithers across the lock code, and lock is asserted in the 16th update
 cycle. It is written by `tools/plot_loop.py` from the run's `updates.csv`.
