@@ -78,10 +78,9 @@ The loop bench at ss and ff, run the same day, also locks: at ss in update
 cycle 14 with 2.21 ps of largest spacing error and 0.59 mW, and at ff in
 update cycle 16 with 1.04 ps and 0.87 mW (schematic with logic). At ff the
 code circles over three values before lock, the case that the lock rule
-allows for. The
-figure shows the run at tt: the adjuster value steps down from its preset
-and dithers across the lock code, and lock is asserted in the 16th update
-cycle. It is written by `tools/plot_loop.py` from the run's `updates.csv`.
+allows for. The figure shows the run at tt: the adjuster value steps down
+from its preset and dithers across the lock code, and lock is asserted in
+the 16th update cycle. It is written by `tools/plot_loop.py` from the run's `updates.csv`.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
