@@ -367,6 +367,19 @@ module azuq_seq #(
     // Sequencer
     // -------------------------------------------------------------------------
 
+    // Entry into tracking, after calibration or at a tracking start
+    task automatic enter_tracking();
+        state       <= TRACK;
+        sel         <= SEL_QUAD;
+        locked      <= 1'b0;
+        lock_count  <= 2'd0;
+        prev_up     <= 1'b0;
+        prev_down   <= 1'b0;
+        prev_repeat <= 1'b0;
+        fast_gear   <= gear_force != GEAR_SLOW;
+        frame_pair  <= 2'd0;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state             <= PRESET_VALID ? TRACK : CAL_TRIM;
@@ -454,17 +467,9 @@ module azuq_seq #(
                     cal_fail     <= 1'b0;
                     preset_open  <= 1'b1;
                 end
-                state          <= TRACK;
-                sel            <= SEL_QUAD;
+                enter_tracking();
                 swap           <= 1'b0;
                 slot           <= 5'd0;
-                locked         <= 1'b0;
-                lock_count     <= 2'd0;
-                prev_up        <= 1'b0;
-                prev_down      <= 1'b0;
-                prev_repeat    <= 1'b0;
-                fast_gear      <= gear_force != GEAR_SLOW;
-                frame_pair     <= 2'd0;
                 vote_s         <= 5'd0;
                 for (int i = 0; i < 4; i++)
                     vote_trim[i] <= 5'd0;
@@ -594,20 +599,12 @@ module azuq_seq #(
                         end else begin
                             // Both rails of s were the last trial, so the last
                             // decision there is known without a check.
-                            s           <= s_final;
-                            state       <= TRACK;
-                            sel         <= SEL_QUAD;
-                            cal_done    <= 1'b1;
-                            cal_fail    <= cal_fail || adjust_fail;
-                            cal_valid   <= !(cal_fail || adjust_fail);
-                            gate_auto   <= !(cal_fail || adjust_fail);
-                            locked      <= 1'b0;
-                            lock_count  <= 2'd0;
-                            prev_up     <= 1'b0;
-                            prev_down   <= 1'b0;
-                            prev_repeat <= 1'b0;
-                            fast_gear   <= gear_force != GEAR_SLOW;
-                            frame_pair  <= 2'd0;
+                            enter_tracking();
+                            s         <= s_final;
+                            cal_done  <= 1'b1;
+                            cal_fail  <= cal_fail || adjust_fail;
+                            cal_valid <= !(cal_fail || adjust_fail);
+                            gate_auto <= !(cal_fail || adjust_fail);
                         end
                     end
 
