@@ -11,8 +11,8 @@ reading of the plan and the specification followed the first loop. Each
 finding below holds for the plan as it was written. The fix is what the
 design now carries, and the last column names the test or run that covers
 it, or says that none does yet. Figures in that column are from the
-schematic at tt, in runs of 2026-12-21, and the logic tests are RTL
-simulations in Icarus.
+schematic, at the corner that each names, in runs of 2026-12-21, and the
+logic tests are RTL simulations in Icarus.
 
 1.1 First reading
 -----------------

@@ -43,7 +43,8 @@ The top level holds 1214 BSIM-CMG devices. The loop bench runs it with a
 1 ps step, a 10 ns chain run gave the same XOR less XNOR reading within
 0.04 ps of spacing for 62% of the CPU, and the whole loop at tt gave the
 same lock cycle, a residual of 1.526 ps against 1.527 ps and the same
-power (first generator, without the enable retimer). A 3 ps step moved the lock code found by the chain runs by 0.8 LSB and
+power (loop bench on the schematic of the first generator, without the
+enable retimer, 2026-12-21). A 3 ps step moved the lock code found by the chain runs by 0.8 LSB and
 was not taken.
 
 The lock-code search reads several codes in one run. The first code holds
@@ -58,8 +59,8 @@ third is needed where the first estimate misses. The closed loop covers
 ---------------------
 
 The table gives the CPU of each bench at the typical corner, as measured by
-``signoff sim`` runs (user plus system time of signoff and its ngspice
-runs). The loop figure is from the run with the enable retimer and the
+``signoff sim`` runs of 2026-12-21 on the schematic (user plus system time
+of signoff and its ngspice runs). The loop figure is from the run with the enable retimer and the
 present lock rule, with three corners and other benches sharing the
 machine.
 
