@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from azuq import deck, measure, ngspice  # noqa: E402
+from azuq import deck, loopcheck, measure, ngspice  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Operating point
@@ -32,7 +32,7 @@ UPDATE_CYCLES = 16
 RESET_RELEASE = 2e-9
 START_UP = 8e-9                 # bias and divider from zero, before the first update edge
 REF_HZ = 100e6
-PRESET_OFFSET = (3, 4)          # LSB from the lock code
+PRESET_OFFSET = (3.5, 4)        # LSB from the lock code
 TRIM_MID = 8
 RANGE = 3                       # finest starve range; reaches the tt skew table
 STEP = 2e-12                    # largest time step, 78 points an input period (Simulation cost, section 1.2)
@@ -194,13 +194,18 @@ def find_lock_code(setup, runs=4):
 
 
 def preset_value(lock):
-    """Integer preset 3 to 4 LSB from the lock code, nearest to 3 LSB."""
+    """Integer preset 3.5 to 4 LSB from the lock code.
+
+    One of the two bands beside the lock code always holds an integer. Both
+    do only for a lock code on a whole or half LSB, and then the value above
+    is taken.
+    """
     near, far = PRESET_OFFSET
     candidates = [value for value in (math.ceil(lock + near), math.floor(lock - near))
                   if near <= abs(value - lock) <= far and -63 <= value <= 63]
     if not candidates:
-        raise RuntimeError(f"no preset 3 to 4 LSB from lock code {lock:.2f}")
-    return min(candidates, key=lambda value: abs(value - lock))
+        raise RuntimeError(f"no preset {near} to {far} LSB from lock code {lock:.2f}")
+    return candidates[0]
 
 
 # -----------------------------------------------------------------------------
@@ -267,13 +272,7 @@ def loop_deck(setup, library, order, readings, stop):
     ]) + "\n"
 
 
-def decode_value(waves, index, vdd):
-    bits = [int(waves[name][index] > vdd / 2) for name in deck.CODE_BITS]
-    magnitude = sum(bit << position for position, bit in enumerate(bits[:6]))
-    return magnitude if bits[6] else -magnitude
-
-
-def report(setup, waves, lock):
+def report(setup, waves, lock, preset):
     vdd = setup.vdd
     time = waves["time"]
     level = vdd / 2
@@ -291,10 +290,12 @@ def report(setup, waves, lock):
           f"{'duty_i':>7} {'duty_q':>7} {'duty_ib':>7} {'duty_qb':>7}")
     windows = list(zip(updates[:UPDATE_CYCLES], updates[1:UPDATE_CYCLES + 1]))
     worst_last = []
+    codes = []
     rows = ["update,s,locked,iq_error_ps,worst_error_ps,duty_i,duty_q,duty_ib,duty_qb"]
     for number, (start, stop) in enumerate(windows, start=1):
         index = np.searchsorted(time, stop) - 1
-        value = decode_value(waves, index, vdd)
+        value = loopcheck.decode_code([waves[name][index] for name in deck.CODE_BITS], vdd)
+        codes.append(value)
         locked_now = int(waves["locked"][index] > level)
         inside = {pin: edges[(edges >= start) & (edges < stop)] for pin, edges in rises.items()}
         try:
@@ -319,24 +320,21 @@ def report(setup, waves, lock):
 
     (setup.folder / "updates.csv").write_text("\n".join(rows) + "\n")
 
-    # lock asserted inside the 16 cycles after reset release and held to the end
-    lock_rises = measure.crossings(time, waves["locked"], level, "rise")
-    lock_falls = measure.crossings(time, waves["locked"], level, "fall")
-    end = updates[UPDATE_CYCLES]
-    locked = (len(lock_rises) > 0 and lock_rises[0] < end
-              and not np.any(lock_falls > lock_rises[0]) and waves["locked"][-1] > level)
-    print(f"lock code from the chain runs: s = {lock:.2f}")
-    if len(lock_rises):
-        cycle = int(np.searchsorted(updates, lock_rises[0]))
-        print(f"lock asserted in update cycle {cycle}")
-    print(f"locked = {int(locked)}")
+    # lock inside the 16 cycles, held, and the code moved to the chain-run null
+    taken = loopcheck.lock_taken(time, waves["locked"], vdd, updates[UPDATE_CYCLES])
+    converged = loopcheck.code_converged(preset, codes, lock)
+    print(f"lock code from the chain runs: s = {lock:.2f}, preset s = {preset} ({preset - lock:+.2f} LSB)")
+    if taken is not None:
+        print(f"lock asserted in update cycle {int(np.searchsorted(updates, taken))}")
+    print(f"final code s = {codes[-1]}, {'within' if converged else 'NOT within'} 1 LSB of the "
+          f"lock code after a first step toward it")
+    print(f"locked = {int(taken is not None and converged)}")
     print(f"residual_ps = {max(worst_last) * 1e12:.3f}")
 
     # supply power of every analog block over the last four update cycles
-    start, stop = updates[UPDATE_CYCLES - 4], updates[UPDATE_CYCLES]
-    inside = (time >= start) & (time <= stop)
-    current = -np.trapezoid(waves["vdd#branch"][inside], time[inside]) / (stop - start)
-    print(f"analog_power_mw = {current * vdd * 1e3:.3f}")
+    power = loopcheck.supply_power(time, waves["vdd#branch"], vdd,
+                                   updates[UPDATE_CYCLES - 4], updates[UPDATE_CYCLES])
+    print(f"analog_power_mw = {power * 1e3:.3f}")
 
 
 def main():
@@ -362,7 +360,7 @@ def main():
     path = setup.folder / "loop.sp"
     path.write_text(loop_deck(setup, library, order, readings[preset], stop))
     run = ngspice.run(path, setup.folder, wrdata="loop.txt", stop_time=stop)
-    report(setup, run.waves, lock)
+    report(setup, run.waves, lock, preset)
     print(f"CPU {cpu_seconds():.0f} s in all")
 
 

@@ -143,7 +143,11 @@ module azuq_seq #(
     logic        prev_up;
     logic        prev_down;
     logic        prev_repeat;
-    logic [1:0]  lock_count;
+    logic        moved_up;
+    logic        moved_down;
+    logic        moved_probe;
+    logic        hold_last;
+    logic        probe_up;
     logic [1:0]  frame_pair;
     logic [1:0]  frame_count;
     logic        monitor_high;
@@ -311,6 +315,10 @@ module azuq_seq #(
     logic       pair_monitor;
     logic       same_way;
     logic       third_way;
+    logic       hold;
+    logic       reversal;
+    logic       settled;
+    logic       probe;
     logic [1:0] duty_index;
     logic [4:0] vote_s_next;
     logic [4:0] vote_duty_next;
@@ -331,6 +339,13 @@ module azuq_seq #(
         same_way       = (too_low && prev_up) || (too_high && prev_down);
         third_way      = same_way && prev_repeat;
 
+        // Evidence of a null: an agreeing pair against the last move, or a
+        // hold right after a move that the decisions asked for. A stuck
+        // comparator gives only holds, so it never shows either.
+        hold           = !too_low && !too_high;
+        reversal       = (too_low && moved_down) || (too_high && moved_up);
+        settled        = hold && (moved_up || moved_down) && !moved_probe;
+
         case (frame_count)
             2'd0:    duty_index = 2'd0;
             2'd1:    duty_index = 2'd2;
@@ -346,10 +361,17 @@ module azuq_seq #(
         duty_down      = pair_duty && vote_duty_next == VOTE_DOWN;
         monitor_flag   = pair_monitor && (sel == SEL_HIGH ? too_high : too_low);
 
+        lock_gain      = pair_quad && !locked && (reversal || settled);
+
+        // A code inside the comparator's dead zone gives holds from the
+        // start, so a second hold in a row moves the code one LSB, in
+        // alternate directions, to draw a decision.
+        probe          = pair_quad && fast_gear && !locked && !lock_gain && hold && hold_last;
+
         // A detector whose reading lags the last step by a fraction of an
         // LSB dithers over three codes when the null sits near a code, so
-        // only a third step in one direction counts against lock.
-        lock_gain      = pair_quad && !locked && !third_way && lock_count == 2'd2;
+        // only a third step in one direction counts against a forced fast
+        // gear's lock.
         lock_drop      = locked && (monitor_flag
                                     || (pair_quad && fast_gear && third_way)
                                     || (slow_up && slow_last_up)
@@ -367,15 +389,24 @@ module azuq_seq #(
     // Sequencer
     // -------------------------------------------------------------------------
 
+    // Null evidence and probes start afresh
+    task automatic clear_moves();
+        moved_up    <= 1'b0;
+        moved_down  <= 1'b0;
+        moved_probe <= 1'b0;
+        hold_last   <= 1'b0;
+        probe_up    <= 1'b1;
+    endtask
+
     // Entry into tracking, after calibration or at a tracking start
     task automatic enter_tracking();
         state       <= TRACK;
         sel         <= SEL_QUAD;
         locked      <= 1'b0;
-        lock_count  <= 2'd0;
         prev_up     <= 1'b0;
         prev_down   <= 1'b0;
         prev_repeat <= 1'b0;
+        clear_moves();
         fast_gear   <= gear_force != GEAR_SLOW;
         frame_pair  <= 2'd0;
     endtask
@@ -409,7 +440,11 @@ module azuq_seq #(
             prev_up           <= 1'b0;
             prev_down         <= 1'b0;
             prev_repeat       <= 1'b0;
-            lock_count        <= 2'd0;
+            moved_up          <= 1'b0;
+            moved_down        <= 1'b0;
+            moved_probe       <= 1'b0;
+            hold_last         <= 1'b0;
+            probe_up          <= 1'b1;
             frame_pair        <= 2'd0;
             frame_count       <= 2'd0;
             monitor_high      <= 1'b1;
@@ -633,18 +668,32 @@ module azuq_seq #(
                             prev_up     <= too_low;
                             prev_down   <= too_high;
                             prev_repeat <= same_way;
-                            if (!locked)
-                                lock_count <= (third_way || lock_count == 2'd2) ? 2'd0 : lock_count + 2'd1;
+                            hold_last   <= hold && !probe;
                         end
 
-                        if (pair_quad && fast_gear) begin
+                        // Moves of the code
+                        if (probe) begin
+                            s           <= step_s(s, probe_up, !probe_up);
+                            probe_up    <= !probe_up;
+                            moved_up    <= probe_up;
+                            moved_down  <= !probe_up;
+                            moved_probe <= 1'b1;
+                        end else if (pair_quad && fast_gear) begin
                             s <= step_s(s, too_low, too_high);
+                            if (!hold) begin
+                                moved_up    <= too_low;
+                                moved_down  <= too_high;
+                                moved_probe <= 1'b0;
+                            end
                         end else if (pair_quad) begin
                             vote_s <= (slow_up || slow_down) ? 5'd0 : vote_s_next;
                             if (slow_up || slow_down) begin
                                 s              <= step_s(s, slow_up, slow_down);
                                 slow_last_up   <= slow_up;
                                 slow_last_down <= slow_down;
+                                moved_up       <= slow_up;
+                                moved_down     <= slow_down;
+                                moved_probe    <= 1'b0;
                             end
                         end
 
@@ -659,7 +708,7 @@ module azuq_seq #(
                         locked    <= locked_next;
                         fast_gear <= fast_next;
                         if (lock_drop || lock_gain) begin
-                            lock_count     <= 2'd0;
+                            clear_moves();
                             vote_s         <= 5'd0;
                             slow_last_up   <= 1'b0;
                             slow_last_down <= 1'b0;

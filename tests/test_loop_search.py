@@ -84,10 +84,11 @@ def test_flat_curve_fails(monkeypatch):
 # Preset
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("lock, preset", [(5.70, 9), (5.30, 2), (7.10, 4), (-20.25, -17), (-20.75, -24)])
-def test_preset_between_three_and_four_lsb(lock, preset):
+@pytest.mark.parametrize("lock, preset", [(5.70, 2), (5.30, 9), (7.10, 11), (-20.25, -24),
+                                          (-20.75, -17), (5.00, 9), (5.50, 9)])
+def test_preset_between_three_and_a_half_and_four_lsb(lock, preset):
     assert loop.preset_value(lock) == preset
-    assert 3 <= abs(preset - lock) <= 4
+    assert 3.5 <= abs(preset - lock) <= 4
 
 
 def test_preset_beyond_the_code_range_fails():

@@ -48,7 +48,8 @@ async def preset_locks_within_16_cycles(dut):
 @cocotb.test()
 async def lagging_detector_locks_within_16_cycles(dut):
     # Null 0.1 LSB above a code, read with a quarter of the last step still
-    # present, so tracking circles over three codes around the null.
+    # present, so fast-gear tracking circles over three codes around the
+    # null. Lock is taken on the first reversal, before the circle starts.
     path = AnalogPath(spacing_error_ps=-(PRESET_S + 3.1) * ADJUSTER_STEP_PS[3],
                       offset_ps=0.01, lag=0.25)
     update = await start(dut, path)
@@ -59,7 +60,61 @@ async def lagging_detector_locks_within_16_cycles(dut):
         codes.append(signed_code(int(dut.code.value)))
         assert update.rising_edges <= 16, f"no lock within 16 update cycles, codes {codes}"
     turn = codes.index(max(codes))
-    assert min(codes[turn:]) < max(codes) - 1, f"no three-code dither before lock, codes {codes}"
+    assert codes[-1] < max(codes), f"locked without a reversal, codes {codes}"
+    assert abs(codes[-1] - (PRESET_S + 3.1)) <= 1, f"locked away from the null, codes {codes}"
+    dut._log.info("locked after %d update cycles, codes %s", update.rising_edges, codes)
+
+class StuckPath(AnalogPath):
+    """A dead detector whose comparator output never moves."""
+
+    def __init__(self, level):
+        super().__init__(spacing_error_ps=-NULL_S * ADJUSTER_STEP_PS[3])
+        self.level = level
+
+    def comparator(self, sel, swap, code, range_code, trims):
+        return self.level
+
+
+async def never_locks(dut, level):
+    path = StuckPath(level)
+    update = await start(dut, path)
+    codes = []
+    while update.rising_edges < 40:
+        await RisingEdge(dut.upd_clk)
+        await ReadOnly()
+        codes.append(signed_code(int(dut.code.value)))
+        assert int(dut.locked.value) == 0, f"lock with cmp stuck at {level}, codes {codes}"
+        assert int(dut.fast_gear.value) == 1, f"slow gear with cmp stuck at {level}"
+    # probes move the code one LSB and back
+    assert set(codes) <= {PRESET_S, PRESET_S + 1}, f"codes {sorted(set(codes))} with cmp stuck"
+    assert PRESET_S + 1 in codes, "no probe step with cmp stuck"
+
+
+@cocotb.test()
+async def stuck_low_comparator_never_locks(dut):
+    await never_locks(dut, 0)
+
+
+@cocotb.test()
+async def stuck_high_comparator_never_locks(dut):
+    await never_locks(dut, 1)
+
+
+@cocotb.test()
+async def dead_zone_start_locks_after_a_probe(dut):
+    # The preset sits on the null and the offset hides 0.3 LSB either side,
+    # so every pair holds until a probe moves the code out of the dead zone.
+    path = AnalogPath(spacing_error_ps=-PRESET_S * ADJUSTER_STEP_PS[3],
+                      offset_ps=0.3 * ADJUSTER_STEP_PS[3])
+    update = await start(dut, path)
+    codes = []
+    while int(dut.locked.value) == 0:
+        await RisingEdge(dut.upd_clk)
+        await ReadOnly()
+        codes.append(signed_code(int(dut.code.value)))
+        assert update.rising_edges <= 16, f"no lock within 16 update cycles, codes {codes}"
+    assert PRESET_S + 1 in codes, f"locked without a probe, codes {codes}"
+    assert abs(signed_code(int(dut.code.value)) - PRESET_S) <= 1
     dut._log.info("locked after %d update cycles, codes %s", update.rising_edges, codes)
 
 # -----------------------------------------------------------------------------
