@@ -7,7 +7,7 @@ C       ?= tt
 B       ?=
 PYTHON  ?= python3
 
-.PHONY: bench loop test signoff acquire model logic flow wireload datasheet
+.PHONY: bench loop deps test signoff acquire model logic flow wireload datasheet
 
 # -----------------------------------------------------------------------------
 # Benches through signoff
@@ -24,7 +24,12 @@ loop:
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test:
+# The pins live in pyproject.toml, so a fresh machine gets what CI tests with
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore \
+	    $$($(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

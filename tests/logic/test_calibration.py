@@ -22,12 +22,18 @@ def trim_null(duty, target=50.0):
     return 8 + (target - duty) / TRIM_STEP_PCT
 
 
+CAL_WAIT = 3      # sequencer state waiting for a valid frequency count
+
+
 async def wait_cal_done(dut, update):
     first = update.rising_edges
+    waiting = 0
     while int(dut.cal_done.value) == 0:
         await RisingEdge(dut.upd_clk)
         await ReadOnly()
+        waiting += int(dut.sequencer.state.value) == CAL_WAIT
         assert update.rising_edges - first <= HANG_LIMIT, "calibration did not finish"
+    dut._log.info("%d update cycles waited for a valid frequency count", waiting)
     return update.rising_edges - first
 
 

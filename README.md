@@ -99,9 +99,37 @@ make test
 |---|---|
 | `make bench B=divider C=ss` | one block's testbench at one corner, through `signoff sim` |
 | `make loop C=tt` | the whole generator on transistors with the controller co-simulated, from 3 to 4 LSB off lock, 16 update cycles |
-| `make test` | measurement, ngspice and logic tests (pytest, cocotb on Icarus) |
+| `make test` | installs the Python packages pinned in `pyproject.toml`, then runs the measurement, model, ngspice and logic tests (pytest, cocotb on Icarus) |
 | `make signoff` | `signoff run signoff/azuq.toml`, as CI runs it |
 | `make acquire`, `model`, `logic`, `flow`, `wireload`, `datasheet` | not built yet; each exits non-zero |
+
+## Registers
+
+The register block sits on the 100 MHz reference clock. Each register is
+16 bits wide, and the table gives the fields of each.
+
+| Address | Name | Fields |
+|---|---|---|
+| 0x00 | CONTROL | 0 calibrate (write 1 to restart calibration), 1 preset valid, 3:2 forced gear (1 fast, 2 slow), 4 gate enable, 11:8 settle cycles before each calibration decision, 15:12 enable mask of I, Q, Ib, Qb |
+| 0x01 | PRESET_S | 6:0 adjuster value s, two's complement |
+| 0x02 | PRESET_RANGE | 1:0 starve range |
+| 0x03 | PRESET_TRIM | 15:0 trims of Qb, Ib, Q and I, four bits each |
+| 0x04 | STATUS | 0 locked, 1 loss, 2 calibration failed, 3 calibration done, 4 fast gear, 5 monitor flag (write 1 to clear), 6 park, 7 calibration valid, 8 enables blocked after a loss |
+| 0x05 | FREQUENCY | 8:0 update clocks counted over 128 reference cycles |
+| 0x06 | LIVE_CODE | 6:0 adjuster value s, 9:8 starve range |
+| 0x07 | LIVE_TRIM | 15:0 present trims, as PRESET_TRIM |
+
+Note that the monitor is read only in the slow gear of a locked loop, in
+one pair of each four-pair frame. Calibration, acquisition in the fast gear
+and a forced fast gear never raise the monitor flag, so the flag covers
+tracking alone.
+
+Lock is asserted only on evidence of a null, which is a decision pair
+against the last code step or a hold right after a step that the decisions
+asked for. A comparator stuck at either level gives only holds, and never
+locks. A code that starts inside the comparator's dead zone is moved one
+LSB after two holds in a row, in alternate directions, until a decision
+shows.
 
 ## Sign-off
 
