@@ -193,23 +193,34 @@ module azuq_ctrl #(
 
     // Presets cross without synchronisers. Software writes them before it
     // raises preset_valid, and the sequencer reads them only on that edge.
-    logic [1:0]  gear_upd;
     logic        cal_request_upd;
     logic        preset_valid_upd;
     logic        loss_toggle_upd;
-    logic        gate_enable_upd;
+    logic [1:0]  gear_upd;
     logic [3:0]  settle_upd;
-    logic [3:0]  enable_mask_upd;
 
     azuq_sync #(
-        .WIDTH       (14),
-        .RESET_VALUE ({2'(FORCE_GEAR), 1'b0, PRESET, 1'b0, 1'b0, 4'(SETTLE), 4'(RESET_ENABLE_MASK)})
+        .WIDTH       (3),
+        .RESET_VALUE ({1'b0, PRESET, 1'b0})
     ) control_sync (
         .clk   (upd_clk),
         .rst_n (upd_rst_n),
-        .d     ({gear_force, cal_request, preset_valid, loss_toggle, gate_enable, settle, enable_mask}),
-        .q     ({gear_upd, cal_request_upd, preset_valid_upd, loss_toggle_upd, gate_enable_upd,
-                 settle_upd, enable_mask_upd})
+        .d     ({cal_request, preset_valid, loss_toggle}),
+        .q     ({cal_request_upd, preset_valid_upd, loss_toggle_upd})
+    );
+
+    // Settle and the forced gear cross whole by handshake, so the sequencer
+    // never sees a mix of two writes.
+    azuq_bus_sync #(
+        .WIDTH       (6),
+        .RESET_VALUE ({2'(FORCE_GEAR), 4'(SETTLE)})
+    ) settings_sync (
+        .source_clk   (ref_clk),
+        .source_rst_n (ref_rst_n),
+        .d            ({gear_force, settle}),
+        .target_clk   (upd_clk),
+        .target_rst_n (upd_rst_n),
+        .q            ({gear_upd, settle_upd})
     );
 
     // The count changes once per 128 reference cycles, and the sequencer takes
@@ -263,11 +274,42 @@ module azuq_ctrl #(
     // Outputs
     // -------------------------------------------------------------------------
 
-    logic gate_open;
+    logic gate_meta;
+    logic gate_auto_ref;
+    logic en_clear_n;
+
+    // The second stage of this synchroniser takes the falling edge, so the
+    // gates open within two reference cycles of gate_auto. Half a cycle is
+    // still ample resolution time.
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            gate_meta <= 1'b0;
+        else
+            gate_meta <= gate_auto;
+    end
+
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            gate_auto_ref <= 1'b0;
+        else
+            gate_auto_ref <= gate_meta;
+    end
+
+    // Sticky clears the enables asynchronously, so they fall at the reference
+    // edge that raises park, with the update clock stopped or not. An enable
+    // that rises at that same edge leaves a runt, which the retimer cannot
+    // take because its input clock has stopped.
+    assign en_clear_n = ref_rst_n & ~sticky;
+
+    always_ff @(posedge ref_clk or negedge en_clear_n) begin
+        if (!en_clear_n)
+            en <= 4'd0;
+        else
+            en <= (gate_auto_ref || gate_enable) ? enable_mask : 4'd0;
+    end
+
     logic s_positive;
 
-    assign gate_open  = gate_auto | gate_enable_upd;
-    assign en         = (gate_open && !sticky) ? enable_mask_upd : 4'd0;
     assign s_positive = !s[6] && s != 7'd0;
     assign code       = s_positive ? {1'b1, s[5:0]} : {1'b0, 6'(-s)};
 

@@ -31,6 +31,8 @@ BENCHES = [
     ("tracking",      "test_tracking",      "azuq_ctrl",  PRESET),
     ("gear_hold",     "test_gear_hold",     "azuq_ctrl",  {**PRESET, "FORCE_GEAR": 1}),
     ("reset",         "test_reset",         "azuq_ctrl",  {}),
+    ("crossing",      "test_crossing",      "azuq_ctrl",  {**PRESET, "RESET_ENABLE_MASK": 3, "SETTLE": 3,
+                                                          "FORCE_GEAR": 1}),
     ("cosim_wrapper", "test_cosim_wrapper", "azuq_cosim", WRAPPER),
 ]
 
@@ -92,8 +94,10 @@ def test_calibration_within_startup_row():
     assert durations[worst] <= STARTUP_BUDGET, f"{worst}: {durations[worst]} update cycles"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the measured-step range search takes "
-                   "up to 338 update cycles, against the plan's 200")
+@pytest.mark.xfail(strict=True, reason="listed miss: calibration takes up to 323 update cycles "
+                   "at 100 MHz against the plan's 200; 105 of them wait for the first valid "
+                   "frequency count where calibration starts with the clock, and 9 on the "
+                   "longest search path")
 def test_calibration_within_plan_budget():
     durations = calibration_durations()
     worst = max(durations, key=durations.get)
