@@ -7,7 +7,7 @@ C       ?= tt
 B       ?=
 PYTHON  ?= python3
 
-.PHONY: bench loop deps test signoff acquire model logic flow wireload datasheet
+.PHONY: bench loop deps test logic signoff acquire model flow wireload datasheet
 
 # -----------------------------------------------------------------------------
 # Benches through signoff
@@ -32,6 +32,9 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+logic: deps
+	$(PYTHON) benches/logic.py
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -39,5 +42,5 @@ signoff:
 # Targets of later work
 # -----------------------------------------------------------------------------
 
-acquire model logic flow wireload datasheet:
+acquire model flow wireload datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -270,3 +270,15 @@ Lock never asserted at ff
    forced fast gear). The ff loop circles the same way and locks in the
    16th update cycle, and a logic test with a lagging detector does the
    same where the old rule had not locked after 16 cycles.
+
+Lock asserted with a dead detector
+   A pair whose chopped decisions disagree is a hold, and the lock counter
+   took holds as pairs with no third step one way. With the comparator
+   output stuck at either level every pair holds, so lock was asserted
+   after three pairs with the code still at its preset. Lock now needs
+   evidence of a null, which is a decision pair against the last code step
+   or a hold right after a step that the decisions asked for. A code that
+   starts inside the comparator's dead zone is moved one LSB after two
+   holds in a row, so that a live detector still shows a decision there.
+   Logic tests with the comparator stuck at 0 and at 1 run 40 update
+   cycles without lock.

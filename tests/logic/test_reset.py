@@ -4,6 +4,7 @@
 
 import cocotb
 from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
 
 from azuq_model import AnalogPath, start, bus_idle
 
@@ -12,12 +13,18 @@ OUTPUTS = ("code", "range", "trim_i", "trim_q", "trim_ib", "trim_qb", "en", "par
            "prdata", "pready")
 
 
+# Read by the logic bench, which counts one line per unknown output
+UNKNOWNS = "reset_unknowns.txt"
+
+
 def unknown_bits(dut):
     bad = []
     for name in OUTPUTS:
         text = str(getattr(dut, name).value).lower()
         if "x" in text or "z" in text:
             bad.append(f"{name}={text}")
+    with open(UNKNOWNS, "a") as record:
+        record.writelines(f"{get_sim_time('ns'):.0f} ns {entry}\n" for entry in bad)
     return bad
 
 
