@@ -29,6 +29,7 @@ BENCHES = [
     ("crossing",      "test_crossing",      "azuq_ctrl",  {**PRESET, "RESET_ENABLE_MASK": 3, "SETTLE": 3,
                                                           "FORCE_GEAR": 1}),
     ("model_match",   "test_model_match",   "azuq_ctrl",  {}),
+    ("loops",         "test_loops",         "azuq_ctrl",  {}),
     ("cosim_wrapper", "test_cosim_wrapper", "azuq_cosim", WRAPPER),
 ]
 

@@ -3,117 +3,19 @@
 # =============================================================================
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, ReadOnly, Timer
-from cocotb.utils import get_sim_time
+from cocotb.triggers import Timer
 
-from azuq.model import Controller, Gains, Plant, GEAR_FAST, signed_code
-from azuq_model import (UpdateClock, reference_clock, read_trims, bus_idle, bus_read, bus_write,
-                        CONTROL, PRESET_S, PRESET_RANGE, PRESET_TRIM)
-
-# Gains typed in from the tt block figures of the project's results table
-# (range 3 step 0.51 ps, XOR gain 9.07 mV/ps, trim LSB 0.286%, raw duty
-# 50.51%, 1.2 ns and 3 ns poles), with an assumed skew and offset.
-VDD = 0.7
-STEP_PS = {0: 4.08, 1: 2.04, 2: 0.96, 3: 0.51}
+from azuq.model import Controller, Plant, GEAR_FAST
+from azuq_model import bus_read, bus_write, CONTROL, PRESET_S, PRESET_RANGE, PRESET_TRIM
+from plant_drive import Bench, StuckPlant, typed_gains as gains
 
 REF_PHASE_S = 5e-9                 # first reference edge after reset release
-UPDATE_PHASE_PS = 3000
 LOSS_PERIODS = 20
-
-_running_tasks = []
-
-
-def gains(input_hz, skew_ps=-7.3):
-    return Gains(corner="tt", input_hz=input_hz, adjuster_step_ps=STEP_PS, skew_ps=skew_ps,
-                 detector_gain_v_per_ps=9.07e-3, comparator_offset_v=0.4e-3, trim_step_pct=0.286,
-                 raw_duty_pct=(50.51, 50.2, 50.9, 49.6), average_tau_s=1.2e-9, phase_tau_s=3e-9,
-                 window_v=0.0288 * VDD, vdd=VDD)
-
-
-class StuckPlant(Plant):
-    def __init__(self, gains, level):
-        super().__init__(gains)
-        self.level = level
-
-    def comparator(self, sel, swap, code, range_code, trims, time_s, controls_time_s=None):
-        return self.level
 
 
 def row_of(record):
     return (record.s, record.range_code, record.trims, record.locked, record.fast_gear,
             record.cal_done, record.cal_fail, record.en, record.park)
-
-# -----------------------------------------------------------------------------
-# RTL side
-# -----------------------------------------------------------------------------
-
-
-class Bench:
-    """The RTL closed around one plant, with its rows at each update edge."""
-
-    def __init__(self, dut, plant):
-        self.dut = dut
-        self.plant = plant
-        self.release_ps = None
-        self.update = None
-        self.times = []
-        self.rows = []
-
-    def now_s(self):
-        return (get_sim_time("ps") - self.release_ps) * 1e-12
-
-    async def start(self, upd_period_ps):
-        dut = self.dut
-        while _running_tasks:
-            _running_tasks.pop().cancel()
-        await Timer(1, unit="ns")
-        bus_idle(dut)
-        dut.cmp.value = 0
-        dut.rst_n.value = 0
-        dut.ref_clk.value = 0
-        dut.upd_clk.value = 0
-        self.update = UpdateClock(dut.upd_clk, upd_period_ps, UPDATE_PHASE_PS)
-        _running_tasks.append(cocotb.start_soon(reference_clock(dut.ref_clk)))
-        _running_tasks.append(cocotb.start_soon(self.update.run()))
-        await Timer(25, unit="ns")
-        dut.rst_n.value = 1
-        self.release_ps = get_sim_time("ps")
-        _running_tasks.append(cocotb.start_soon(self.drive_comparator()))
-        _running_tasks.append(cocotb.start_soon(self.record()))
-
-    async def drive_comparator(self):
-        dut = self.dut
-        while True:
-            await FallingEdge(dut.upd_clk)
-            dut.cmp.value = self.plant.comparator(int(dut.sel.value), int(dut.swap.value),
-                                                  int(dut.code.value), int(dut.range.value),
-                                                  read_trims(dut), self.now_s())
-
-    async def record(self):
-        dut = self.dut
-        while True:
-            await RisingEdge(dut.upd_clk)
-            await ReadOnly()
-            self.times.append(self.now_s())
-            self.rows.append((signed_code(int(dut.code.value)), int(dut.range.value),
-                              tuple(read_trims(dut)), bool(dut.locked.value),
-                              bool(dut.fast_gear.value), bool(dut.cal_done.value),
-                              bool(dut.cal_fail.value), int(dut.en.value), bool(dut.park.value)))
-
-    async def cycles(self, count):
-        for _ in range(count):
-            await RisingEdge(self.dut.upd_clk)
-
-    async def stop_and_return(self, periods):
-        """Stop the update clock low for whole periods; return (stop, return) times."""
-        await FallingEdge(self.dut.upd_clk)
-        await Timer(1, unit="ns")
-        stop_s = self.now_s()
-        self.update.stop_level = 0
-        self.update.running = False
-        await Timer(periods * self.update.period_ps, unit="ps")
-        self.update.running = True
-        return stop_s, self.now_s()
 
 # -----------------------------------------------------------------------------
 # Model side and comparison
