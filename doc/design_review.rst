@@ -197,3 +197,105 @@ reviewers.
        calibration or preset codes; with it clear, a returning clock
        restarts calibration with the gates closed.
      - Logic test of a loss during calibration (``calibration`` bench).
+
+1.3 Third reading
+-----------------
+
+The third reading took the first closed loop on transistors, with its
+netlists, RTL, benches and CI run, and worked its cases as a designer would.
+The table lists its findings, L1 to L12. Logic tests are cocotb benches on
+Icarus, run on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A pair whose chopped decisions disagree is a hold, and holds counted
+       toward lock. With the comparator stuck at 0 or at 1 the preset build
+       asserted lock at update edge 8 with s still at its preset, and the
+       loop bench could pass both lock rows with the loop open.
+     - serious
+     - Lock needs evidence of a null: a decision pair against the last
+       code step, or a hold right after a step that the decisions asked
+       for. A code inside the dead zone is moved one LSB after two holds in
+       a row, in alternate directions, so a live detector still shows a
+       decision there.
+     - ``tracking`` logic bench: stuck at 0 and at 1, no lock in 40 update
+       cycles; a preset inside a 0.3 LSB dead zone locks after one probe.
+       The fault ``lock_on_holds`` plants the old rule and the ``logic``
+       bench fails on it. The ``loop`` bench now also needs the final code
+       within 1 LSB of the chain-run lock code after a first step toward it.
+   * - L2
+     - The loop preset was the candidate nearest to 3 LSB, so it always lay
+       3.0 to 3.5 LSB off.
+     - serious
+     - The preset is the integer 3.5 to 4 LSB off the lock code, and the
+       bench prints the offset.
+     - ``loop`` bench of 2026-12-22 (schematic with logic, controller
+       before the L5 change): presets 3.61, 3.72 and 3.97 LSB off at tt,
+       ss and ff, lock in update cycles 12, 14 and 14, each final code within
+       1 LSB of the lock code after a first step toward it.
+   * - L3
+     - Lock "held to the end" cannot fail in the loop bench, because the
+       run ends 1.5 update cycles after lock.
+     - moderate
+     - Open. The hold is to be shown by the model check's settling run,
+       which starts in lock and runs a whole slow-gear frame before its
+       step.
+     - Listed in ``signoff/pending`` (``lock_hold``). The cocotb bench
+       around the model holds a frame in lock before its duty step.
+   * - L4
+     - The loop bench's code decode, lock judgement, residual window and
+       power integral had no known-answer tests, and a reversed supply
+       current would print a negative power that passes a maximum.
+     - moderate
+     - The arithmetic lives in ``azuq.loopcheck``, and a supply that takes
+       power in is refused.
+     - ``tests/test_loopcheck.py``: decode round trips and thresholds, lock
+       rises late, drops and returns, first step away from the lock code,
+       steady and windowed power, reversed current and empty windows.
+   * - L5
+     - ``enable_mask``, ``settle`` and ``gear_force`` crossed into the
+       update domain through plain two-flop synchronisers, so a write from
+       0011 to 1100 could show 1111 or 0000 for an update cycle, and ``en``
+       mixed the reference-domain sticky bit with update-domain flops in
+       logic with no register.
+     - serious
+     - ``settle`` and the forced gear cross as one word by request and
+       acknowledge. ``en`` is a reference-clock register fed by the
+       register block's own mask and gate enable and by ``gate_auto``
+       through two flops, and the loss block clears it.
+     - ``crossing`` logic bench with a seeded metastability model: phase
+       and edge-spread sweeps of the three fields, written in both orders
+       and in bursts, loss with the clock stopped high and low, and ``en``
+       changing only on reference edges. On the old RTL 4 of its 7 cases
+       fail.
+   * - L6
+     - The monitor runs only in the locked slow gear, so a forced fast gear
+       and every acquisition never flag.
+     - moderate
+     - Stated in the register table of the README.
+     - None, by design.
+   * - L7
+     - The pending list called the cocotb benches unbuilt, the calibration
+       xfail blamed the range search alone, and CI checked for yosys, which
+       nothing used, but not for the C++ compiler that the controller build
+       needs.
+     - style
+     - Reasons corrected. 105 of the 323 update cycles of a calibration
+       that starts with the clock wait for the first valid frequency count.
+       CI checks for g++ and no longer for yosys.
+     - ``calibration`` logic bench, which logs the wait of each case.
+   * - L12
+     - On a fresh machine ``make test`` failed, because pytest, scipy and
+       cocotb come only from ``.ci/run``.
+     - moderate
+     - ``make test`` installs the packages pinned in ``pyproject.toml``
+       first, and ``.ci/run`` calls it.
+     - ``.ci/run`` on a clean clone.

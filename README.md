@@ -40,18 +40,23 @@ schematic (transistor netlists with 0.15 fF on each local net, nothing
 drawn) and names the run that made it. Rows that are not met or not built
 yet stand in `signoff/pending`.
 
-The whole-generator figures come from the loop bench at tt on 2026-12-21
+The whole-generator figures come from the loop bench on 2026-12-22
 (`make loop C=tt`, 6.4 GHz input at 50% duty, 10 fF on each output, preset
-3.4 LSB from the lock code). The block figures come from each block's own
-testbench at tt on the same day (`make bench B=NAME C=tt`).
+3.5 to 4 LSB from the lock code that the same run's chain runs find), on the
+controller before its register crossings were changed. The block figures
+come from each block's own testbench at tt on 2026-12-21
+(`make bench B=NAME C=tt`).
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Preset off the lock code | -3.61 LSB | -3.72 LSB | +3.97 LSB | 3.5 to 4 LSB | loop, schematic with logic |
+| Lock asserted and held, final code within 1 LSB of the lock code | update cycle 12 | update cycle 14 | update cycle 14 | within 16 cycles | loop, schematic with logic |
+| Largest rising-edge spacing error at the pins, last four update cycles | 1.01 ps | 2.21 ps | 1.04 ps | 2.5 ps | loop, schematic with logic |
+| Output duty cycle at the pins, untrimmed (trims at 8) | 51.04 to 51.14% | 51.83 to 51.90% | 50.49 to 50.62% | 50 +- 1.5% after trim | loop, schematic with logic |
+| Supply power of the analog blocks at 3.2 GHz output | 0.69 mW | 0.59 mW | 0.87 mW | 3 mW at tt | loop, schematic with logic |
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock asserted, from 3.4 LSB off | update cycle 16, held | within 16 cycles | loop, tt, schematic with logic |
-| Largest rising-edge spacing error at the pins, last four update cycles | 1.52 ps | 2.5 ps | loop, tt, schematic with logic |
-| I-to-Q error at the pins while dithering | -0.24 to +0.27 ps | | loop, tt, schematic with logic |
-| Output duty cycle at the pins, untrimmed (trims at 8) | 51.04 to 51.14% | 50 +- 1.5% after trim | loop, tt, schematic with logic |
-| Supply power of the analog blocks at 3.2 GHz output | 0.69 mW | 3 mW | loop, tt, schematic with logic |
 | Adjuster reach and mean step, range 3 (x8) at 3.2 GHz input | 31.6 ps, 0.51 ps | 20 ps, 1 ps | adjuster, tt, schematic |
 | Adjuster reach and mean step, range 2 (x4) | 60.2 ps, 0.96 ps | | adjuster, tt, schematic |
 | Falling-edge shift of ckp over the code | 3.9 ps | | adjuster, tt, schematic |
@@ -74,13 +79,10 @@ testbench at tt on the same day (`make bench B=NAME C=tt`).
 | Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, tt, schematic |
 | Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, tt, schematic |
 
-The loop bench at ss and ff, run the same day, also locks: at ss in update
-cycle 14 with 2.21 ps of largest spacing error and 0.59 mW, and at ff in
-update cycle 16 with 1.04 ps and 0.87 mW (schematic with logic). At ff the
-code circles over three values before lock, the case that the lock rule
-allows for. The figure shows the run at tt: the adjuster value steps down
-from its preset and dithers across the lock code, and lock is asserted in
-the 16th update cycle. It is written by `tools/plot_loop.py` from the run's `updates.csv`.
+The figure shows the run at tt. The adjuster value steps up from its
+preset, and lock is asserted in the 12th update cycle on the first decision
+against the last step. It is written by `tools/plot_loop.py` from the run's
+`updates.csv`.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -155,4 +157,4 @@ that list is still run and printed.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest and cocotb tests; inputs the project writes are in `tests/cases/` |
 | `doc/` | simulation cost, design review and design failures |
-| `tools/` | the ngspice rate probe and the adjuster's netlist writer |
+| `tools/` | the ngspice rate probe and the plot of the lock transient |
