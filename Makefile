@@ -7,7 +7,7 @@ C       ?= tt
 B       ?=
 PYTHON  ?= python3
 
-.PHONY: bench loop deps test logic signoff acquire model flow wireload datasheet
+.PHONY: bench loop deps test logic model signoff acquire flow wireload datasheet
 
 # -----------------------------------------------------------------------------
 # Benches through signoff
@@ -35,6 +35,10 @@ test: deps
 logic: deps
 	$(PYTHON) benches/logic.py
 
+# The fit alone; the comparison with a transistor settling run is listed
+model:
+	signoff sim $(CONFIG) model --corner $(C)
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -42,5 +46,5 @@ signoff:
 # Targets of later work
 # -----------------------------------------------------------------------------
 
-acquire model flow wireload datasheet:
+acquire flow wireload datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

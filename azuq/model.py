@@ -66,7 +66,7 @@ def finite_number(value):
 class Gains:
     corner: str
     input_hz: float                    # the run's input clock; output is half
-    adjuster_step_ps: dict             # starve range 0..3 -> ps of I-to-Q spacing per code LSB, at this input_hz
+    adjuster_step_ps: dict             # starve range 0..3 -> ps of I-to-Q spacing per code LSB, at this input_hz; None where the range swallows the clock
     skew_ps: float                     # I-to-Q spacing error at s = 0 and 50% input duty, ps (the null is at s = -skew/step)
     detector_gain_v_per_ps: float      # XOR less XNOR average, volts per ps of spacing error, at this output period
     comparator_offset_v: float         # input-referred offset that chopping turns into a dead zone
@@ -104,8 +104,10 @@ class Gains:
         if not isinstance(self.adjuster_step_ps, dict) or set(self.adjuster_step_ps) != {0, 1, 2, 3}:
             raise ValueError(f"adjuster_step_ps needs ranges 0..3, got {self.adjuster_step_ps!r}")
         for range_code, step in self.adjuster_step_ps.items():
-            if not finite_number(step) or step <= 0:
+            if step is not None and (not finite_number(step) or step <= 0):
                 raise ValueError(f"adjuster step {step!r} at range {range_code} must be positive")
+        if all(step is None for step in self.adjuster_step_ps.values()):
+            raise ValueError("no usable adjuster range")
 
         if not isinstance(self.raw_duty_pct, (tuple, list)) or len(self.raw_duty_pct) != 4:
             raise ValueError(f"raw_duty_pct needs I, Q, Ib, Qb, got {self.raw_duty_pct!r}")
@@ -125,18 +127,25 @@ class Gains:
     def update_period_s(self):
         return self.update_division * self.output_period_s
 
+    def step_ps(self, range_code):
+        step = self.adjuster_step_ps[range_code]
+        if step is None:
+            raise ValueError(f"range {range_code} swallows the clock at {self.input_hz / 1e9:.1f} GHz input")
+        return step
+
     def spacing_error_ps(self, s, range_code, input_duty=0.5):
-        return self.skew_ps + (input_duty - 0.5) * self.input_period_ps + self.adjuster_step_ps[range_code] * s
+        return self.skew_ps + (input_duty - 0.5) * self.input_period_ps + self.step_ps(range_code) * s
 
     def null_s(self, range_code, input_duty=0.5):
-        return -self.spacing_error_ps(0, range_code, input_duty) / self.adjuster_step_ps[range_code]
+        return -self.spacing_error_ps(0, range_code, input_duty) / self.step_ps(range_code)
 
     def reaching_range(self):
-        """Finest range whose 63 codes cover the skew budget, as calibration picks it."""
-        for range_code in (3, 2, 1, 0):
+        """Finest usable range whose 63 codes cover the skew budget, as calibration picks it."""
+        usable = [code for code in (3, 2, 1, 0) if self.adjuster_step_ps[code] is not None]
+        for range_code in usable:
             if S_MAX * self.adjuster_step_ps[range_code] >= REACH_PS:
                 return range_code
-        return 0
+        return usable[-1]
 
 # -----------------------------------------------------------------------------
 # Code conversions

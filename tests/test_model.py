@@ -325,10 +325,25 @@ def test_settling_garbled_input_raises(times, codes):
     {"skew_ps": math.inf},
     {"raw_duty_pct": (50.51, 50.51, 50.51)},
     {"corner": ""},
+    {"adjuster_step_ps": {0: None, 1: None, 2: None, 3: None}},
 ])
 def test_garbled_gains_raise(changes):
     with pytest.raises(ValueError):
         tt_gains(6.4e9, **changes)
+
+
+def test_unusable_range_is_skipped():
+    # range 0 swallows the clock, and range 3 reaches only 63 x 0.3 = 18.9 ps
+    gains = tt_gains(6.4e9, adjuster_step_ps={0: None, 1: 2.04, 2: 0.96, 3: 0.3})
+    assert gains.reaching_range() == 2
+    assert gains.null_s(2) == pytest.approx(1.12 / 0.96)
+    with pytest.raises(ValueError):
+        gains.null_s(0)
+
+
+def test_coarsest_usable_range_when_none_reaches():
+    gains = tt_gains(6.4e9, adjuster_step_ps={0: None, 1: 0.3, 2: 0.2, 3: 0.1})
+    assert gains.reaching_range() == 1
 
 
 def test_code_conversions():

@@ -77,7 +77,10 @@ def load_gains(output_hz, path=GAINS_FILE):
         records = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: {error}") from error
-    if isinstance(records, dict):
+    # the model bench's record names its run beside the gains
+    if isinstance(records, dict) and "gains" in records:
+        records = records["gains"]
+    elif isinstance(records, dict):
         records = [records]
     if not isinstance(records, list) or not records or not all(isinstance(r, dict) for r in records):
         raise ValueError(f"{path} holds neither one gains record nor a list of them")
@@ -231,8 +234,9 @@ async def calibration_at_3g2_output(dut):
 
 @cocotb.test()
 async def calibration_out_of_reach(dut):
-    gains = load_gains(OUTPUT_3G2)
-    coarsest = max(gains.adjuster_step_ps.values())
+    # At 1.6 GHz output every range passes the clock, so each one is tried
+    gains = load_gains(OUTPUT_1G6)
+    coarsest = max(step for step in gains.adjuster_step_ps.values() if step is not None)
     gains = dataclasses.replace(gains, skew_ps=-(S_MAX + 10) * coarsest)
     for range_code in range(4):
         assert gains.null_s(range_code) > S_MAX, f"range {range_code} still reaches the null"
