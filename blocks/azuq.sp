@@ -32,9 +32,12 @@ xgate_ib ph_ib ret2 park out_ib vdd vss gate
 xgate_qb ph_qb ret3 park out_qb vdd vss gate
 
 * update clock
-* Its 0.5 fF input is not yet matched on Q, Ib and Qb. Three dummy dividers
-* would add 285 devices to every whole-chip run.
+* The divider loads I alone, so a dummy of its clock input loads each other
+* phase.
 xupdate ph_i upd_clk vdd vss update_divider
+xupdate_load_q ph_q vdd vss update_load
+xupdate_load_ib ph_ib vdd vss update_load
+xupdate_load_qb ph_qb vdd vss update_load
 
 * error detector
 xxor ph_i ph_q x xb vdd vss xor
