@@ -13,27 +13,31 @@ BSIM-CMG loaded through OSDI, trap integration and a 1 ps maximum step.
 --------
 
 ``tools/rate_probe.py`` times a transient of inverter chains that all switch
-at 3.2 GHz, at a 1 ps step over 2 ns (2083 time points). The table gives the
-run on an otherwise idle machine, at the typical corner. With the other
-cores busy the same probe gave 1.1 to 1.4 ms per point for 300 devices.
+at 3.2 GHz, at a 1 ps step over 2 ns (2083 time points, 2.43 Newton
+iterations a point). Machines of one kind differ widely in this rate, so
+every CPU figure below names the machine by its probe figure, and CI prints
+the probe first. The table gives the probe on two machines, each otherwise
+idle.
 
 .. list-table::
    :header-rows: 1
 
-   * - Devices
-     - Time points per second
+   * - Run
+     - Devices
      - CPU per time point
-     - Newton iterations per point
      - CPU per device evaluation
-   * - 300
-     - 840
+   * - 2026-12-21, first machine
+     - 300
      - 1.19 ms
-     - 2.43
      - 1.46 us
+   * - 2026-12-22, second machine
+     - 150, 300, 500
+     - 1.61, 3.25, 5.94 ms
+     - 4.43, 4.46, 4.90 us
 
-The CPU of a run is therefore close to 1.5 us x devices x iterations x time
-points. The plan had assumed 5 us per evaluation, so the measured rate is
-about three times faster than planned.
+The CPU of a run is therefore close to the probe figure x devices x
+iterations x time points. The second machine is about three times slower
+than the first, and every bench on it is sized at 4.5 us.
 
 1.2 Whole generator
 -------------------

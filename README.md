@@ -35,17 +35,21 @@ park reaches the gates directly.
 
 ## Results
 
-The table gives the figures measured so far. Every figure is from the
-schematic (transistor netlists with 0.15 fF on each local net, nothing
-drawn) and names the run that made it. Rows that are not met or not built
-yet stand in `signoff/pending`.
+The tables give the figures measured so far, each with the run that made
+it. Figures marked schematic come from the transistor netlists with 0.15 fF
+on each local net (nothing is drawn), figures marked model come from the
+model fitted to the blocks at that corner, and the logic figures come from
+RTL simulation in Icarus. Rows that are not met or not built yet stand in
+`signoff/pending`.
 
 The whole-generator figures come from the loop bench on 2026-12-22
 (`make loop C=tt`, 6.4 GHz input at 50% duty, 10 fF on each output, preset
-3.5 to 4 LSB from the lock code that the same run's chain runs find), on the
-controller before its register crossings were changed. The block figures
-come from each block's own testbench at tt on 2026-12-21
-(`make bench B=NAME C=tt`).
+3.5 to 4 LSB from the lock code that the same run's chain runs find). Those
+runs used the controller before its register crossings were changed and the
+top level before the update divider's dummy loads were added. A rerun at ff
+with both changes (same day) found the lock code at s = 4.54 instead of
+7.03, preset 3.54 LSB below it, took lock in update cycle 12, and gave
+0.40 ps of largest spacing error and 0.87 mW.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -54,30 +58,46 @@ come from each block's own testbench at tt on 2026-12-21
 | Largest rising-edge spacing error at the pins, last four update cycles | 1.01 ps | 2.21 ps | 1.04 ps | 2.5 ps | loop, schematic with logic |
 | Output duty cycle at the pins, untrimmed (trims at 8) | 51.04 to 51.14% | 51.83 to 51.90% | 50.49 to 50.62% | 50 +- 1.5% after trim | loop, schematic with logic |
 | Supply power of the analog blocks at 3.2 GHz output | 0.69 mW | 0.59 mW | 0.87 mW | 3 mW at tt | loop, schematic with logic |
+| Reset release to all four outputs enabled at 1.6 GHz output | 3.91 us | 3.91 us | 3.91 us | 8 us | model (model bench) |
+| Relock with stored codes, slower of 1.6 and 3.2 GHz output | 197 ns | 194 ns | 200 ns | 500 ns | model (model bench) |
+| Adjuster step, range 3, at 3.2 and 6.4 GHz input | 0.477, 0.476 ps | 0.483, 0.479 ps | 0.450, 0.450 ps | | model bench, schematic |
+| I-to-Q skew at s = 0 | -1.17 ps | -0.89 ps | -2.20 ps | | model bench, schematic |
+| XOR less XNOR gain at 3.2 GHz output | 9.15 mV/ps | 8.85 mV/ps | 9.54 mV/ps | | model bench, schematic |
+| Converter trim step at 3.2 GHz output | 0.286% | 0.354% | 0.250% | 0.3% budget | model bench, schematic |
+| Controller cases failed, of cases run | 0 of 58 | no corner | no corner | 0, at least 6 | logic, Icarus |
+| Outputs unknown after reset | 0 | no corner | no corner | 0 | logic, Icarus |
 
-| Figure | Value | Limit | Run |
+The model bench figures are from runs of 2026-12-22 (`make model C=tt`).
+The logic bench runs once, since RTL simulation has no corner, and the
+cases closed around the model take the gains fitted at tt. The block
+figures below come from each block's own testbench at tt on 2026-12-21
+(`make bench B=NAME C=tt`). The design review table gives the ss and ff
+figures of the window_gap, adjuster_sweep, bank_carry and enable_timing
+benches, and the other block benches were run at tt alone.
+
+| Figure | tt | Limit | Run |
 |---|---|---|---|
-| Adjuster reach and mean step, range 3 (x8) at 3.2 GHz input | 31.6 ps, 0.51 ps | 20 ps, 1 ps | adjuster, tt, schematic |
-| Adjuster reach and mean step, range 2 (x4) | 60.2 ps, 0.96 ps | | adjuster, tt, schematic |
-| Falling-edge shift of ckp over the code | 3.9 ps | | adjuster, tt, schematic |
-| Least ckp/ckn window gap at the trimmed code, 3.2 GHz input, 45% and 55% duty | 3.81 ps, 19.5 ps | not negative | window_gap, tt, schematic |
-| Reversals over the code span at 6.4 GHz, range 3, 50% and 55% duty | 0 (span 62.6 ps), 0 | 0 | adjuster_sweep, tt, schematic |
-| Worst edge outside the settled times at a code carry, range 0 at 3.2 GHz and range 3 at 6.4 GHz | 44.2 ps, 7.4 ps | 2.5 ps (not met, listed) | bank_carry, tt, schematic |
-| Shortest output pulse and runts, enables toggled over the phase cycle at 3.2 GHz output | 50.6%, 0 | 40%, 0 | enable_timing, tt, schematic |
-| Enable retimer latency and supply power at 3.2 GHz output | 1.9 to 2.8 cycles, 18.5 uW | | enable_timing, tt, schematic |
-| Divider output at 6.4 and 3.2 GHz input | 3.200, 1.600 GHz | fin/2 | divider, tt, schematic |
-| Divider latch skew | 0.04 ps | | divider, tt, schematic |
-| Converter raw duty, trim reach, trim LSB | 50.51%, 48.21 to 52.51%, 0.286% | +-2%, +-2.25%, 0.3% | converter, tt, schematic |
-| Converter rising-edge shift over the trim span | -0.03 ps | | converter, tt, schematic |
-| Gate short pulses and edge errors through enable and park | 0, 0 | 0, 0 | gate, tt, schematic |
-| Gate output edges into 10 fF | 7.7 ps rise, 8.4 ps fall | | gate, tt, schematic |
-| Receiver delay, input capacitance | 10.4 ps, 0.62 fF | input under 3 fF | receiver, tt, schematic |
-| Balun CG against CS delay skew | -1.12 ps | +-3 ps budget | balun, tt, schematic |
-| Bias reference current, start-up from zero | 20.1 uA, 5.2 ns | | bias, tt, schematic |
-| Update divider output from a 3.2 GHz phase, false edges over 1 us holds | 100.0 MHz, 0 | fin/32, 0 | update_divider, tt, schematic |
-| XOR gain and asymmetry | 9.07 mV/ps, -0.18 ps | 0.2 ps budget | xor, tt, schematic |
-| Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, tt, schematic |
-| Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, tt, schematic |
+| Adjuster reach and mean step, range 3 (x8) at 3.2 GHz input | 31.6 ps, 0.51 ps | 20 ps, 1 ps | adjuster, schematic |
+| Adjuster reach and mean step, range 2 (x4) | 60.2 ps, 0.96 ps | | adjuster, schematic |
+| Falling-edge shift of ckp over the code | 3.9 ps | | adjuster, schematic |
+| Least ckp/ckn window gap at the trimmed code, 3.2 GHz input, 45% and 55% duty | 3.81 ps, 19.5 ps | not negative | window_gap, schematic |
+| Reversals over the code span at 6.4 GHz, range 3, 50% and 55% duty | 0 (span 62.6 ps), 0 | 0 | adjuster_sweep, schematic |
+| Worst edge outside the settled times at a code carry, range 0 at 3.2 GHz and range 3 at 6.4 GHz | 44.2 ps, 7.4 ps | 2.5 ps (not met, listed) | bank_carry, schematic |
+| Shortest output pulse and runts, enables toggled over the phase cycle at 3.2 GHz output | 50.6%, 0 | 40%, 0 | enable_timing, schematic |
+| Enable retimer latency and supply power at 3.2 GHz output | 1.9 to 2.8 cycles, 18.5 uW | | enable_timing, schematic |
+| Divider output at 6.4 and 3.2 GHz input | 3.200, 1.600 GHz | fin/2 | divider, schematic |
+| Divider latch skew | 0.04 ps | | divider, schematic |
+| Converter raw duty, trim reach, trim LSB | 50.51%, 48.21 to 52.51%, 0.286% | +-2%, +-2.25%, 0.3% | converter, schematic |
+| Converter rising-edge shift over the trim span | -0.03 ps | | converter, schematic |
+| Gate short pulses and edge errors through enable and park | 0, 0 | 0, 0 | gate, schematic |
+| Gate output edges into 10 fF | 7.7 ps rise, 8.4 ps fall | | gate, schematic |
+| Receiver delay, input capacitance | 10.4 ps, 0.62 fF | input under 3 fF | receiver, schematic |
+| Balun CG against CS delay skew | -1.12 ps | +-3 ps budget | balun, schematic |
+| Bias reference current, start-up from zero | 20.1 uA, 5.2 ns | | bias, schematic |
+| Update divider output from a 3.2 GHz phase, false edges over 1 us holds | 100.0 MHz, 0 | fin/32, 0 | update_divider, schematic |
+| XOR gain and asymmetry | 9.07 mV/ps, -0.18 ps | 0.2 ps budget | xor, schematic |
+| Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, schematic |
+| Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, schematic |
 
 The figure shows the run at tt. The adjuster value steps up from its
 preset, and lock is asserted in the 12th update cycle on the first decision
