@@ -237,10 +237,10 @@ Icarus, run on 2026-12-22.
      - serious
      - The preset is the integer 3.5 to 4 LSB off the lock code, and the
        bench prints the offset.
-     - ``loop`` bench of 2026-12-22 (schematic with logic, controller
-       before the L5 change): presets 3.61, 3.72 and 3.97 LSB off at tt,
-       ss and ff, lock in update cycles 12, 14 and 14, each final code within
-       1 LSB of the lock code after a first step toward it.
+     - ``loop`` bench in the CI run of 2026-12-22 (schematic with logic):
+       presets 3.63, 3.50 and 3.54 LSB off at tt, ss and ff, lock in update
+       cycle 12 at each, each final code within 1 LSB of the lock code
+       after a first step toward it.
    * - L3
      - Lock "held to the end" cannot fail in the loop bench, because the
        run ends 1.5 update cycles after lock.
@@ -299,3 +299,42 @@ Icarus, run on 2026-12-22.
      - ``make test`` installs the packages pinned in ``pyproject.toml``
        first, and ``.ci/run`` calls it.
      - ``.ci/run`` on a clean clone.
+   * - L8
+     - The converter's rising edge is set by 2-fin devices driving about 90
+       fins, and the trims move only falling edges, so I-to-Ib and Q-to-Qb
+       rising mismatch reaches the pins uncorrected. With ``delvtrand`` on
+       every converter device at 10 mV/sqrt(nfin) over six seeds the
+       converter delay spread 0.84 ps sigma at tt and 1.16 ps at ss, about
+       3.5 and 4.9 ps of I-to-Ib error at three sigma against 2.5 ps for
+       the whole row.
+     - serious
+     - Open. The quadrature bench with mismatch seeds, which must come
+       first, is not built.
+     - Listed in ``signoff/pending`` (``quadrature_error``, ``duty_cycle``).
+   * - L9
+     - The update divider's first stage loads I alone with about 0.5 fF,
+       worth about 0.9 ps of fixed Q-to-Ib and Ib-to-Qb error at tt.
+     - moderate
+     - A dummy of the divider's clock input (one 4-fin PMOS and one 4-fin
+       NMOS gate, drain, source and body on their own rail) loads Q, Ib and
+       Qb. Edge charge at tt is 0.367 fC on each dummy against 0.339 to
+       0.357 fC on I, so about 0.03 to 0.07 ps of error is left (estimate
+       from the charge, not a loop result).
+     - ``loop`` bench in the CI run of 2026-12-22 with the dummies: largest
+       spacing error 0.30, 0.61 and 0.40 ps at tt, ss and ff in the last
+       four update cycles, against 1.01, 2.21 and 1.04 ps without them.
+   * - L10
+     - The bank carry (S2) is still open at 44.2, 30.8 and 41.8 ps at tt,
+       ss and ff. At ss a 30.8 ps excursion leaves a 125.4 ps pulse at
+       3.2 GHz output, 40.1% of the period against 40%.
+     - serious
+     - Open. The second attempt is not made yet.
+     - ``bank_carry`` bench, row ``review_bank_carry``, listed.
+   * - L11
+     - A select change connects a 50 kohm ladder tap to about 37 fF still
+       holding the last average, so about 11% of the step remains at the
+       decision 5 ns later, about 0.5 ps of the window margin.
+     - moderate
+     - Open. The monitor bench that must show the residue, before and
+       after a fix, is not built yet.
+     - Listed in ``signoff/pending`` with the monitor rows.

@@ -113,23 +113,55 @@ machine.
      - 793 (124 + 669)
 
 The loop took 767 s at ss and 850 s at ff in the same runs. Each run shared
-the machine with seven other simulations. On a quieter machine the loop
-took 629 s at tt while the adjuster still held the pulsed bank latches (124
-devices more).
+the machine with seven other simulations.
+
+On the second machine (4.4 to 4.9 us a device evaluation) the benches that
+sign-off runs took the CPU in the table below, from the CI run of commit
+ab849d9 on 2026-12-22 for the loop and from ``signoff sim`` runs of the same
+day for the others. The chain and monitor benches are written but not yet
+in the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - ``loop`` (chain runs included)
+     - 3396 (518)
+     - 3253 (508)
+     - 3543 (550)
+   * - ``model``
+     - 195
+     - 193
+     - 196
+   * - ``logic`` (one run, no corner)
+     - about 22
+     -
+     -
+   * - ``chain``
+     - 841
+     - 738
+     - 948
+   * - ``monitor`` (six seeds)
+     - 1052 to 1129
+     - 1021 to 1121
+     - 962 to 1025
 
 1.4 CI time
 -----------
 
-The CI machine has two cores, so ``signoff run`` runs two corners of the
-loop at a time. The first loop bench, at 1115 s of CPU here with a 1 ps
-step and one code a chain run, had not finished at tt after 60 minutes
-there, so that machine runs this bench at least 3.2 times slower than
-this one. The same ``.ci/run``, pinned to two cores of this machine, took
-40 minutes in all, and 24 minutes with the present loop bench (while the
-adjuster still held the pulsed bank latches). Taking a factor of 3.5 on
-the CPU of a quiet run (about 700 s a corner), the loop needs about 40
-minutes a corner there and the whole of CI about 80 minutes. The loop
-bench's time-out is set to 90 minutes. Both exceed the 30 minutes that CI
-aims at, and the run of more than 30 minutes a corner stands in
-``signoff/pending`` until the settling run on the model replaces most of
-it.
+The whole ``.ci/run`` on a fresh clone of commit ab849d9, with an empty
+HOME, took 65.8 minutes of wall time on the second machine with its 8
+cores (208.8 CPU-minutes of user time). Other simulations shared the
+machine during that run, and its rate probe gave 4.81, 5.17 and 8.09 us a
+device evaluation for 150, 300 and 500 devices. The three loop corners run
+side by side and set the wall time, at about 56 to 59 CPU-minutes each.
+
+The run was not repeated pinned to two cores. At this rate two cores would
+need at least the three loop corners two at a time, about two hours for the
+loop alone, so CI does not land within 120 minutes on a two-core machine of
+this rate. The bar of 45 minutes on eight cores is missed too. Both stand
+in ``signoff/pending`` until the two-run scheme replaces the long closed
+loop.

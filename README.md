@@ -42,22 +42,22 @@ model fitted to the blocks at that corner, and the logic figures come from
 RTL simulation in Icarus. Rows that are not met or not built yet stand in
 `signoff/pending`.
 
-The whole-generator figures come from the loop bench on 2026-12-22
-(`make loop C=tt`, 6.4 GHz input at 50% duty, 10 fF on each output, preset
-3.5 to 4 LSB from the lock code that the same run's chain runs find). Those
-runs used the controller before its register crossings were changed and the
-top level before the update divider's dummy loads were added. A rerun at ff
-with both changes (same day) found the lock code at s = 4.54 instead of
-7.03, preset 3.54 LSB below it, took lock in update cycle 12, and gave
-0.40 ps of largest spacing error and 0.87 mW.
+The whole-generator figures come from the loop bench in the CI run of
+commit ab849d9 on 2026-12-22 (`make loop C=tt`, 6.4 GHz input at 50% duty,
+10 fF on each output, preset 3.5 to 4 LSB from the lock code that the same
+run's chain runs find).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Preset off the lock code | -3.61 LSB | -3.72 LSB | +3.97 LSB | 3.5 to 4 LSB | loop, schematic with logic |
-| Lock asserted and held, final code within 1 LSB of the lock code | update cycle 12 | update cycle 14 | update cycle 14 | within 16 cycles | loop, schematic with logic |
-| Largest rising-edge spacing error at the pins, last four update cycles | 1.01 ps | 2.21 ps | 1.04 ps | 2.5 ps | loop, schematic with logic |
-| Output duty cycle at the pins, untrimmed (trims at 8) | 51.04 to 51.14% | 51.83 to 51.90% | 50.49 to 50.62% | 50 +- 1.5% after trim | loop, schematic with logic |
+| Preset off the lock code | +3.63 LSB | -3.50 LSB | -3.54 LSB | 3.5 to 4 LSB | loop, schematic with logic |
+| Lock asserted and held, final code within 1 LSB of the lock code | update cycle 12 | update cycle 12 | update cycle 12 | within 16 cycles | loop, schematic with logic |
+| Largest rising-edge spacing error at the pins, last four update cycles | 0.30 ps | 0.61 ps | 0.40 ps | 2.5 ps | loop, schematic with logic |
+| Output duty cycle at the pins, untrimmed (trims at 8) | 51.14 to 51.20% | 51.90 to 51.95% | 50.61 to 50.66% | 50 +- 1.5% after trim | loop, schematic with logic |
 | Supply power of the analog blocks at 3.2 GHz output | 0.69 mW | 0.59 mW | 0.87 mW | 3 mW at tt | loop, schematic with logic |
+| Adjuster reach and mean step, range 3, 3.2 GHz input | 32.0 ps, 0.512 ps | 33.7 ps, 0.539 ps | 29.1 ps, 0.468 ps | 20 ps, 1 ps | chain, schematic |
+| Least trim margin over 3.2 and 6.4 GHz at 45% and 55% duty, range failures | 15.5 ps, 0 | 17.3 ps, 0 | 11.9 ps, 0 | 0 ps, 0 | chain, schematic |
+| Adjuster reversals over the code, both band ends | 0 | 1 | 4 | 0 (not met, listed) | chain, schematic |
+| Monitor false and missed flags over 6 mismatch seeds | 0, 12 | 0, 12 | 0, 11 | 0, 0 (not met, listed) | monitor, schematic |
 | Reset release to all four outputs enabled at 1.6 GHz output | 3.91 us | 3.91 us | 3.91 us | 8 us | model (model bench) |
 | Relock with stored codes, slower of 1.6 and 3.2 GHz output | 197 ns | 194 ns | 200 ns | 500 ns | model (model bench) |
 | Adjuster step, range 3, at 3.2 and 6.4 GHz input | 0.477, 0.476 ps | 0.483, 0.479 ps | 0.450, 0.450 ps | | model bench, schematic |
@@ -67,7 +67,10 @@ with both changes (same day) found the lock code at s = 4.54 instead of
 | Controller cases failed, of cases run | 0 of 58 | no corner | no corner | 0, at least 6 | logic, Icarus |
 | Outputs unknown after reset | 0 | no corner | no corner | 0 | logic, Icarus |
 
-The model bench figures are from runs of 2026-12-22 (`make model C=tt`).
+The chain and monitor figures are from `signoff sim` runs of 2026-12-22 of
+benches that are not yet in the sign-off configuration. The monitor run
+used the present 200 kohm ladder. The model bench figures are from runs of 2026-12-22 (`make model C=tt`),
+and the same CI run gave the same start-up and relock figures.
 The logic bench runs once, since RTL simulation has no corner, and the
 cases closed around the model take the gains fitted at tt. The block
 figures below come from each block's own testbench at tt on 2026-12-21
@@ -99,7 +102,7 @@ benches, and the other block benches were run at tt alone.
 | Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, schematic |
 | Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, schematic |
 
-The figure shows the run at tt. The adjuster value steps up from its
+The figure shows the run at tt. The adjuster value steps down from its
 preset, and lock is asserted in the 12th update cycle on the first decision
 against the last step. It is written by `tools/plot_loop.py` from the run's
 `updates.csv`.
