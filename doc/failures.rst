@@ -228,6 +228,30 @@ Averaging run too short at ss
    At ss the 3 ns average needed more than the 50 ns run, and its measure
    failed (and was caught). The run is now 75 ns.
 
+Comparator offset under mismatch
+   The monitor bench, with delvtrand on every device over six seeds, missed
+   11 or 12 of its 12 flags at each corner with 0 false flags. Run alone
+   across +-30 mV, the comparator's offset over seven seeds was -23, below
+   -30, above +30, above +30, -23, below -30 and +9 mV. The clock-switch
+   pair and the 4-fin precharge devices dominate it, while the sizing
+   comment covers only the input pair (0.56 mV). Chopping turns such an
+   offset into a dead zone of about +-3 ps, which holds the monitor's
+   pairs and would hold the quadrature loop too. Not fixed yet.
+
+Range 0 swallows the clock at 6.4 GHz
+   At tt and ff the coarsest starve range loses the ckp or ckn pulse at 16
+   codes and beyond at 6.4 GHz input, so the model bench marks it unusable
+   there, and the model's range choice skips it. Calibration never reaches
+   range 0 at that frequency, since range 1 already covers 110 ps.
+
+Divider double toggle without its load
+   At ss the chain bench found the divider toggling twice a period at
+   s = -61 to -63 when it drove no converters, with ckp and ckn both above
+   mid-swing for 5 to 12 ps. With the four converters on its outputs it
+   divides correctly, so the chain bench reads every figure with them. The
+   adjuster, adjuster_sweep and window_gap benches still run the divider
+   unloaded.
+
 1.5 Controller
 --------------
 
