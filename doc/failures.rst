@@ -164,6 +164,20 @@ Enable flip-flops stuck mid-rail
    switches, so writes stalled near 0.45 V and the gates stayed open.
    Longer rvt keepers (100 nm) with two-fin switches and drivers fixed it.
 
+Range 0 swallows the clock at 6.4 GHz
+   At tt and ff the coarsest starve range loses the ckp or ckn pulse at 16
+   codes and beyond at 6.4 GHz input, so the model bench marks it unusable
+   there, and the model's range choice skips it. Calibration never reaches
+   range 0 at that frequency, since range 1 already covers 110 ps.
+
+Divider double toggle without its load
+   At ss the chain bench found the divider toggling twice a period at
+   s = -61 to -63 when it drove no converters, with ckp and ckn both above
+   mid-swing for 5 to 12 ps. With the four converters on its outputs it
+   divides correctly, so the chain bench reads every figure with them. The
+   adjuster, adjuster_sweep and window_gap benches still run the divider
+   unloaded.
+
 1.3 Bias and update clock
 -------------------------
 
@@ -237,20 +251,6 @@ Comparator offset under mismatch
    comment covers only the input pair (0.56 mV). Chopping turns such an
    offset into a dead zone of about +-3 ps, which holds the monitor's
    pairs and would hold the quadrature loop too. Not fixed yet.
-
-Range 0 swallows the clock at 6.4 GHz
-   At tt and ff the coarsest starve range loses the ckp or ckn pulse at 16
-   codes and beyond at 6.4 GHz input, so the model bench marks it unusable
-   there, and the model's range choice skips it. Calibration never reaches
-   range 0 at that frequency, since range 1 already covers 110 ps.
-
-Divider double toggle without its load
-   At ss the chain bench found the divider toggling twice a period at
-   s = -61 to -63 when it drove no converters, with ckp and ckn both above
-   mid-swing for 5 to 12 ps. With the four converters on its outputs it
-   divides correctly, so the chain bench reads every figure with them. The
-   adjuster, adjuster_sweep and window_gap benches still run the divider
-   unloaded.
 
 1.5 Controller
 --------------
