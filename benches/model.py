@@ -4,9 +4,12 @@
 # =============================================================================
 """Measures the loop model's gains from block runs and prints its timings.
 
-Run by signoff as the command bench "model" (make bench B=model C=tt).
+Run by signoff as the command bench "model" (make bench B=model C=tt). With
+--check, as the bench "model_check", it goes on to the settling run after a
+50 to 54% input duty step and compares it with the model.
 """
 
+import argparse
 import dataclasses
 import datetime
 import json
@@ -22,7 +25,7 @@ from scipy.optimize import least_squares
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from azuq import deck, measure, model, ngspice  # noqa: E402
+from azuq import deck, measure, model, ngspice, settling  # noqa: E402
 from azuq.measure import WaveformError  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -556,7 +559,7 @@ def converter_run(setup, label):
                       "\n".join(lines), list(phases), ends[-1])
 
     time, level = waves["time"], setup.vdd / 2
-    mid_duty, end_duty = [], []
+    mid_duty, end_duty, edges = [], [], []
     for phase in phases:
         rises = measure.crossings(time, waves[phase], level, "rise", hysteresis=0.05 * setup.vdd)
         falls = measure.crossings(time, waves[phase], level, "fall", hysteresis=0.05 * setup.vdd)
@@ -564,7 +567,8 @@ def converter_run(setup, label):
                                            SETTLED_DUTY, f"{label} {phase} at trim {TRIM_MID}"))
         end_duty.append(100 * duty_reading(rises, falls, ends[0] + TRIM_DELAY, ends[1], 2,
                                            SETTLED_DUTY, f"{label} {phase} at its end trim"))
-    return tuple(mid_duty), trim_step(mid_duty, end_duty, TRIM_ENDS)
+        edges += settling.edge_times(time, waves[phase], setup.vdd, CONVERTER_WARM_UP, ends[0])
+    return tuple(mid_duty), trim_step(mid_duty, end_duty, TRIM_ENDS), float(np.mean(edges))
 
 
 # =============================================================================
@@ -716,6 +720,7 @@ class Fits:
     detector_offset: float
     trim_step: float
     raw_duty: tuple
+    edge_s: float
 
 
 def record_gains(setup, gains):
@@ -731,7 +736,192 @@ def record_gains(setup, gains):
         json.dumps({"generated_by": source, "gains": records}, indent=2) + "\n")
 
 
+# =============================================================================
+# Model check: settling run after an input duty step
+# =============================================================================
+
+CHECK_STEP = 2e-12              # largest time step of the fit and settling runs, as the loop bench
+FIT_RUNS = 4
+
+
+def fit_run(setup, folder, chain, notes, slots, number):
+    """Stand-in chain with the XOR pair on transistors, one static code per slot."""
+    name = f"chain_fit_{number}"
+    path = folder / f"{name}.sp"
+    path.write_text(settling.fit_deck(f"model check: stand-in fit and lock codes, run {number}",
+                                      setup.header, chain, notes, slots, setup.vdd, CHECK_STEP,
+                                      f"{name}.txt"))
+    stop = float(f"{slots[-1].end:.6g}")
+    run = ngspice.run(path, folder, wrdata=f"{name}.txt", stop_time=stop)
+    return [settling.read_slot(run.waves, slot, chain, setup.vdd) for slot in slots]
+
+
+def fit_chain(setup, folder, gains, range_code, edge_s):
+    """Stand-in values that reproduce the gains, and the open-loop lock codes.
+
+    Each run is read, and a run that misses a tolerance moves the stand-in
+    values for the next one. Lock codes count only from a run that fits and
+    whose readings bracket them.
+    """
+    target = settling.initial_chain(gains, range_code)
+    notes = settling.stand_in_notes(target, range_code, edge_s)
+    chain = target
+    near = {duty: settling.near_codes(gains.null_s(range_code, duty))
+            for duty in (settling.DUTY_BEFORE, settling.DUTY_AFTER)}
+    for number in range(1, FIT_RUNS + 1):
+        slots = settling.fit_slots(near[settling.DUTY_BEFORE], near[settling.DUTY_AFTER])
+        readings = fit_run(setup, folder, chain, notes, slots, number)
+        reading = settling.chain_reading(readings)
+        misses = settling.chain_misfits(reading, target, edge_s)
+        print(f"fit run {number}: step {reading.step_s * 1e12:.4f} ps, skew {reading.skew_s * 1e12:.3f} ps, "
+              f"duty step {reading.duty_shift_s * 1e12:.3f} ps, duties "
+              + " ".join(f"{100 * duty:.3f}" for duty in reading.duties)
+              + f" %, trim {100 * reading.trim_step:.4f} %, edge {reading.edge_s * 1e12:.2f} ps, "
+              f"input duty off by {100 * reading.input_error:.4f} %")
+
+        # lock codes from the four near codes at each duty
+        locks, moved = {}, False
+        for group, duty in enumerate((settling.DUTY_BEFORE, settling.DUTY_AFTER)):
+            near_readings = readings[4 * group:4 * group + 4]
+            codes = [item.slot.s for item in near_readings]
+            differences = [item.difference for item in near_readings]
+            print(f"  {100 * duty:.0f}% input duty, XOR less XNOR (mV): "
+                  + "  ".join(f"{code:+d}: {1e3 * value:.3f}" for code, value in zip(codes, differences)))
+            locks[duty] = settling.zero_crossing(codes, differences)
+            if not settling.bracketed(codes, locks[duty]):
+                near[duty] = settling.near_codes(locks[duty])
+                moved = True
+
+        if not misses and not moved:
+            return chain, notes, locks
+        for miss in misses:
+            print(f"  off: {miss}")
+        if misses:
+            chain = settling.corrected_chain(chain, reading, target, edge_s)
+    raise BenchError(f"the stand-ins do not fit the gains, or the lock codes are not bracketed, "
+                     f"after {FIT_RUNS} runs")
+
+
+def settling_model(folder, preset, range_code, monitor_sel, band):
+    """The controller with its presets, as the loop bench builds it, beside the duty step."""
+    parameters = ["-GPRESET_VALID=1", f"-GRESET_CODE_S={preset}", f"-GRESET_RANGE={range_code}"]
+    parameters += [f"-GRESET_TRIM_{phase}={TRIM_MID}" for phase in ("I", "Q", "IB", "QB")]
+    parameters += [f"-GMONITOR_SEL={monitor_sel}", f"-GHOLD_CYCLES={settling.FRAME_CYCLES}",
+                   f"-GSETTLE_LOW={band[0]}", f"-GSETTLE_HIGH={band[1]}",
+                   f"-GSETTLE_CYCLES={settling.SETTLE_CYCLES}",
+                   f"-GSTART_LIMIT={settling.START_LIMIT}", f"-GRUN_LIMIT={settling.RUN_LIMIT}"]
+    sources = [settling.COSIM_SOURCE, ROOT / "benches" / "cosim" / "azuq_cosim.sv",
+               *sorted((ROOT / "rtl").glob("*.sv"))]
+    library, inputs_h, outputs_h = settling.build_model(folder / "cosim", "settling_cosim",
+                                                        sources, parameters)
+    return library, settling.model_order(outputs_h, inputs_h)
+
+
+def trajectory(records, index, predicted, update_period):
+    """Rows of the code trajectory, run beside model, times from the step."""
+    model_codes = {int(round(time / update_period)): (code, locked)
+                   for time, code, locked in zip(predicted.times_s, predicted.codes, predicted.locked)}
+    rows = []
+    for number, time in enumerate(records.times):
+        cycle = number - index
+        code, locked = model_codes.get(cycle, (None, None))
+        rows.append((cycle, (time - records.times[index]) * 1e9, int(records.codes[number]),
+                     int(records.locked[number]), "fast" if records.fast_gear[number] else "slow",
+                     code, locked))
+    return rows
+
+
+def check(setup, gains, edge_s):
+    folder = setup.folder / "check"
+    folder.mkdir(exist_ok=True)
+    range_code = gains.reaching_range()
+    before = gains.null_s(range_code, settling.DUTY_BEFORE)
+    after = gains.null_s(range_code, settling.DUTY_AFTER)
+    preset = int(round(before))
+    update_period = gains.update_period_s
+    print(f"model check at {gains.input_hz / 1e9:.1f} GHz input, range {range_code}: model lock codes "
+          f"{before:.2f} at 50% and {after:.2f} at 54% input duty, preset s = {preset}")
+
+    # model
+    try:
+        predicted = model.duty_step(gains, range_code, gear="slow")
+    except (ValueError, RuntimeError) as error:
+        raise BenchError(f"the model gave no settling time: {error}") from error
+    monitor = settling.step_monitor_select(gains, range_code)
+    print(f"model: settled {predicted.settling_s * 1e9:.1f} ns after the step, lock held "
+          f"{int(predicted.lock_hold)}, the frame before the step reads the "
+          f"{'high' if monitor == model.SEL_HIGH else 'low'} monitor threshold")
+
+    # stand-ins and open-loop lock codes
+    chain, notes, locks = fit_chain(setup, folder, gains, range_code, edge_s)
+    lock_before, lock_after = locks[settling.DUTY_BEFORE], locks[settling.DUTY_AFTER]
+    print(f"stand-ins fitted: step {chain.step_s * 1e12:.4f} ps, skew {chain.skew_s * 1e12:.3f} ps, "
+          f"output {chain.phase_resistance:.0f} ohm; open-loop lock codes {lock_before:.2f} and "
+          f"{lock_after:.2f}; {cpu_seconds():.0f} CPU s so far")
+
+    # logic
+    library, order = settling_model(folder, preset, range_code, monitor, settling.settle_band(lock_after))
+
+    # settling run
+    path = folder / "settling.sp"
+    path.write_text(settling.settling_deck(setup.header, chain, notes, library, order, setup.vdd,
+                                           CHECK_STEP, "settling.txt"))
+    waves = settling.run_until_done(path, folder, "settling.txt")
+    records = settling.update_records(waves, setup.vdd)
+    print(f"settling run ended at {waves['time'][-1] * 1e9:.1f} ns after {len(records.times)} "
+          f"update edges, {cpu_seconds():.0f} CPU s so far")
+    if np.any(records.ranges != range_code):
+        raise BenchError(f"the range left {range_code} during the run")
+
+    steps = measure.crossings(waves["time"], waves["step"], setup.vdd / 2, "rise")
+    if len(steps) != 1:
+        print("lock_hold = 0")
+        raise BenchError(f"{len(steps)} duty steps: lock in the slow gear was not held for a frame "
+                         f"within {settling.START_LIMIT} update edges")
+    index = settling.step_edge(records, steps[0], update_period)
+    if not settling.closes_frame(records, index, monitor):
+        raise BenchError(f"the step at update edge {index} does not close a frame that read "
+                         f"monitor select {monitor}")
+
+    # trajectory
+    rows = trajectory(records, index, predicted, update_period)
+    print(f"{'cycle':>5} {'t_ns':>8} {'s':>4} {'lock':>4} {'gear':>4}   {'model_s':>7} {'model_lock':>10}")
+    for cycle, time, code, locked, gear, model_code, model_locked in rows:
+        model_text = (f"{model_code:7d} {int(model_locked):10d}" if model_code is not None
+                      else f"{'':7} {'':10}")
+        print(f"{cycle:5d} {time:8.1f} {code:4d} {locked:4d} {gear:>4}   {model_text}")
+    (folder / "settling.csv").write_text(
+        "cycle,t_ns,s,locked,gear,model_s,model_locked\n"
+        + "".join(f"{cycle},{time:.3f},{code},{locked},{gear},"
+                  f"{'' if model_code is None else model_code},"
+                  f"{'' if model_locked is None else int(model_locked)}\n"
+                  for cycle, time, code, locked, gear, model_code, model_locked in rows))
+
+    # figures
+    hold = settling.lock_hold(records, index, lock_before)
+    print(f"lock_code_before = {lock_before:.3f}")
+    print(f"lock_code_after = {lock_after:.3f}")
+    print(f"model_lock_code_before = {before:.3f}")
+    print(f"model_lock_code_after = {after:.3f}")
+    print(f"lock_hold = {int(hold)}")
+    first = index - settling.FRAME_CYCLES
+    times = settling.grid_times(records.times, index, update_period)[first:]
+    codes = records.codes[first:]
+    try:
+        settled = model.settling_time(times, codes, lock_after, settling.FRAME_CYCLES * update_period)
+    except (ValueError, RuntimeError) as error:
+        raise BenchError(f"the settling run did not settle: {error}") from error
+    print(f"settling_ns = {settled * 1e9:.1f}")
+    print(f"model_settling_ns = {predicted.settling_s * 1e9:.1f}")
+    print(f"model_lock_hold = {int(predicted.lock_hold)}")
+    print(f"settling_error_pct = {settling.settling_error_pct(predicted.settling_s, settled):.2f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true",
+                        help="go on to the settling run and compare it with the model")
+    args = parser.parse_args()
     setup = Setup()
     print(f"model bench at corner {setup.corner}, vdd {setup.vdd:g} V")
 
@@ -747,8 +937,8 @@ def main():
         steps, skew, started = adjuster_run(setup, label)
         start_up = started if started is not None else start_up
         gain, detector_offset = detector_run(setup, label)
-        raw_duty, trim = converter_run(setup, label)
-        fits[label] = Fits(steps, skew * 1e12, gain, detector_offset, trim, raw_duty)
+        raw_duty, trim, edge = converter_run(setup, label)
+        fits[label] = Fits(steps, skew * 1e12, gain, detector_offset, trim, raw_duty, edge)
         print(f"{label} fits done, {cpu_seconds():.0f} CPU s so far")
 
     # figures
@@ -763,6 +953,7 @@ def main():
         print(f"trim_step_{label}_pct = {fit.trim_step:.4f}")
         for phase_name, duty in zip(("i", "q", "ib", "qb"), fit.raw_duty):
             print(f"raw_duty_{phase_name}_{label}_pct = {duty:.3f}")
+        print(f"converter_edge_{label}_ps = {fit.edge_s * 1e12:.2f}")
     print(f"comparator_offset_mv = {offset * 1e3:.4f}")
     print(f"comparator_memory_mv = {memory * 1e3:.4f}")
     print(f"comparator_resolution_mv = {resolution * 1e3:.4f}")
@@ -797,12 +988,15 @@ def main():
     record_gains(setup, gains.values())
     print(f"startup_us = {startup * 1e6:.4f}")
     print(f"relock_ns = {relock * 1e9:.2f}")
+    print(f"CPU {cpu_seconds():.0f} s for the fits")
+    if args.check:
+        check(setup, gains["3g2"], fits["3g2"].edge_s)
     print(f"CPU {cpu_seconds():.0f} s in all, bench and ngspice runs")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveformError, ngspice.NgspiceError) as error:
+    except (BenchError, WaveformError, ngspice.NgspiceError, settling.SettlingError) as error:
         print(f"CPU {cpu_seconds():.0f} s when stopped")
         sys.exit(f"model: {error}")
