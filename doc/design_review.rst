@@ -245,11 +245,12 @@ Icarus, run on 2026-12-22.
      - Lock "held to the end" cannot fail in the loop bench, because the
        run ends 1.5 update cycles after lock.
      - moderate
-     - Open. The hold is to be shown by the model check's settling run,
-       which starts in lock and runs a whole slow-gear frame before its
-       step.
-     - Listed in ``signoff/pending`` (``lock_hold``). The cocotb bench
-       around the model holds a frame in lock before its duty step.
+     - Fixed. The model_check settling run starts in lock at the 50%
+       lock code and must hold lock, with the code within 1 LSB, through
+       a whole slow-gear frame before its duty step (row ``lock_hold``).
+     - ``model_check`` bench (behavioural clock chain, transistor
+       detector and comparator, co-simulated logic), ``signoff sim`` runs
+       of 2026-12-22: held at tt, ss and ff.
    * - L4
      - The loop bench's code decode, lock judgement, residual window and
        power integral had no known-answer tests, and a reversed supply
@@ -335,6 +336,10 @@ Icarus, run on 2026-12-22.
        holding the last average, so about 11% of the step remains at the
        decision 5 ns later, about 0.5 ps of the window margin.
      - moderate
-     - Open. The monitor bench that must show the residue, before and
-       after a fix, is not built yet.
-     - Listed in ``signoff/pending`` with the monitor rows.
+     - Fixed. Each tap now sees 12.5 kohm (the string draws 14 uA at tt),
+       so at most 0.052, 0.077 and 0.037 mV is left at the first decision
+       after a select change at tt, ss and ff, against steps of 15 to
+       21 mV. The thresholds are unchanged (``ladder`` bench).
+     - ``monitor`` bench, ``tap_residue_mv``, ``signoff sim`` runs of
+       2026-12-22 over 6 seeds. The bench was not run with the old ladder,
+       so the residue before the fix is the estimate above.

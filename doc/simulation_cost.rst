@@ -118,8 +118,8 @@ the machine with seven other simulations.
 On the second machine (4.4 to 4.9 us a device evaluation) the benches that
 sign-off runs took the CPU in the table below, from the CI run of commit
 ab849d9 on 2026-12-22 for the loop and from ``signoff sim`` runs of the same
-day for the others. The chain and monitor benches are written but not yet
-in the sign-off configuration.
+day for the others. The model_check row is user time of one ``signoff sim``
+run a corner, and about 4 CPU-minutes of each is the model bench's own fit.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +148,10 @@ in the sign-off configuration.
      - 1052 to 1129
      - 1021 to 1121
      - 962 to 1025
+   * - ``model_check`` (settling run with behavioural clock chain)
+     - 1673
+     - 1584
+     - 1664
 
 1.4 CI time
 -----------

@@ -57,7 +57,10 @@ run's chain runs find).
 | Adjuster reach and mean step, range 3, 3.2 GHz input | 32.0 ps, 0.512 ps | 33.7 ps, 0.539 ps | 29.1 ps, 0.468 ps | 20 ps, 1 ps | chain, schematic |
 | Least trim margin over 3.2 and 6.4 GHz at 45% and 55% duty, range failures | 15.5 ps, 0 | 17.3 ps, 0 | 11.9 ps, 0 | 0 ps, 0 | chain, schematic |
 | Adjuster reversals over the code, both band ends | 0 | 1 | 4 | 0 (not met, listed) | chain, schematic |
-| Monitor false and missed flags over 6 mismatch seeds | 0, 12 | 0, 12 | 0, 11 | 0, 0 (not met, listed) | monitor, schematic |
+| Monitor false and missed flags over 6 mismatch seeds | 0, 12 | 0, 12 | 0, 12 | 0, 0 (not met, listed) | monitor, schematic |
+| Ladder tap residue at the first decision after a select change | 0.052 mV | 0.077 mV | 0.037 mV | | monitor, schematic |
+| Model against settling run, 50 to 54% duty step at 6.4 GHz | 13.04% | 0% | 0% | 20% | model_check, settling run with behavioural clock chain |
+| Lock held through a slow-gear frame before the step | held | held | held | held | model_check, settling run with behavioural clock chain |
 | Reset release to all four outputs enabled at 1.6 GHz output | 3.91 us | 3.91 us | 3.91 us | 8 us | model (model bench) |
 | Relock with stored codes, slower of 1.6 and 3.2 GHz output | 197 ns | 194 ns | 200 ns | 500 ns | model (model bench) |
 | Adjuster step, range 3, at 3.2 and 6.4 GHz input | 0.477, 0.476 ps | 0.483, 0.479 ps | 0.450, 0.450 ps | | model bench, schematic |
@@ -67,9 +70,12 @@ run's chain runs find).
 | Controller cases failed, of cases run | 0 of 58 | no corner | no corner | 0, at least 6 | logic, Icarus |
 | Outputs unknown after reset | 0 | no corner | no corner | 0 | logic, Icarus |
 
-The chain and monitor figures are from `signoff sim` runs of 2026-12-22 of
-benches that are not yet in the sign-off configuration. The monitor run
-used the present 200 kohm ladder. The model bench figures are from runs of 2026-12-22 (`make model C=tt`),
+The chain, monitor and model_check figures are from `signoff sim` runs of
+2026-12-22. The monitor and model_check runs used the present ladder with
+12.5 kohm at each tap. The model_check settling run has the clock chain
+behavioural and fitted at the corner, the detector and comparator on
+transistors and the logic co-simulated; the comparison with a whole-transistor
+settling run is not built. The model bench figures are from runs of 2026-12-22 (`make model C=tt`),
 and the same CI run gave the same start-up and relock figures.
 The logic bench runs once, since RTL simulation has no corner, and the
 cases closed around the model take the gains fitted at tt. The block
