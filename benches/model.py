@@ -81,6 +81,14 @@ AVERAGE_WINDOW = 10e-9          # one update cycle at 100 MHz
 AVERAGE_STEP = 0.1
 UPDATE_HZ = 100e6
 
+# update divider
+# The divider is clocked as I is at 3.2 GHz output, its fastest. The run
+# holds four half periods of the largest division it can read, and a few
+# input periods more, so that two whole half periods follow the first,
+# uncertain one from uic.
+DIVISION_LIMIT = 128
+DIVIDER_EDGE = 15e-12
+
 
 class BenchError(RuntimeError):
     """A block run that cannot give its figure."""
@@ -690,6 +698,53 @@ def average_tau(setup, select, label):
     return two_pole_tau(waves["time"], waves[output], start, AVERAGE_STEP, AVERAGE_WINDOW)
 
 
+def clock_division(input_rises, output_edges):
+    """Division of a toggle-flip-flop chain, from the input rising edges in
+    each half period of its output, which must all agree.
+
+    output_edges holds the output's rising and falling edges. The first half
+    period after a start from uic is not counted, and edges after the last
+    input edge close no half period, so at least two whole half periods must
+    remain.
+    """
+    input_rises = np.asarray(input_rises, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    for label, edges in (("input", input_rises), ("output", output_edges)):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise WaveformError(f"{label} edges must be finite and increasing")
+    if input_rises.size == 0:
+        raise WaveformError("no input edges")
+    usable = output_edges[1:][output_edges[1:] <= input_rises[-1]]
+    if usable.size < 3 or input_rises[0] > usable[0]:
+        raise WaveformError(f"{max(usable.size - 1, 0)} whole output half periods inside the input, "
+                            "at least 2 needed")
+    counts = [int(np.count_nonzero((input_rises >= start) & (input_rises < stop)))
+              for start, stop in zip(usable[:-1], usable[1:])]
+    if len(set(counts)) != 1 or counts[0] < 1:
+        raise WaveformError(f"output half periods hold {counts} input periods, not one division")
+    return 2 * counts[0]
+
+
+def update_division(setup, input_hz):
+    """Division of the update divider, clocked as I is at input_hz."""
+    period = 2.0 / input_hz
+    high = period / 2 - DIVIDER_EDGE
+    body = "\n".join([
+        "vsup vdd 0 {vdd}",
+        f"vclk src 0 pulse(0 {{vdd}} 0 {DIVIDER_EDGE:g} {DIVIDER_EDGE:g} {high:.6g} {period:.6g})",
+        "rsrc src in 100",
+        "xdut in out vdd 0 update_divider",
+        "cload out 0 3f",
+    ])
+    stop = (2 * DIVISION_LIMIT + 16) * period
+    waves = setup.run("update_division", "model: update divider division", body,
+                      ["in", "out"], stop, step=SLOW_STEP, uic=True)
+    half = setup.vdd / 2
+    output_edges = np.sort(np.concatenate([measure.crossings(waves["time"], waves["out"], half, way)
+                                           for way in ("rise", "fall")]))
+    return clock_division(measure.crossings(waves["time"], waves["in"], half, "rise"), output_edges)
+
+
 def ladder_window(setup):
     path = setup.folder / "ladder.sp"
     path.write_text("\n".join([
@@ -930,6 +985,7 @@ def main():
     offset, memory, resolution = comparator_offset(setup)
     average = average_tau(setup, 0, "xor")
     phase = average_tau(setup, 1, "phase")
+    division = update_division(setup, INPUT_HZ["3g2"])
 
     # per output frequency
     fits, start_up = {}, None
@@ -960,6 +1016,7 @@ def main():
     print(f"average_tau_ns = {average * 1e9:.4f}")
     print(f"phase_tau_ns = {phase * 1e9:.4f}")
     print(f"window_mv = {window * 1e3:.3f}")
+    print(f"update_division = {division}")
     print(f"start_up_ns = {start_up * 1e9:.3f}")
 
     # model timings
@@ -979,6 +1036,7 @@ def main():
             phase_tau_s=phase,
             window_v=window,
             vdd=setup.vdd,
+            update_division=division,
             start_up_s=start_up,
         ) for label, fit in fits.items()}
         startup = slowest([model.startup_time(gains["1g6"])])

@@ -49,6 +49,15 @@ Pulse count check stricter than the stimulus
    The enable bench first expected eight output pulses a toggle, but its
    shortest bursts give six, so good runs aborted. It now asks for five.
 
+Planted fault judged by a refused fit
+   The first circuit fault made both detector average capacitors ten times
+   too large. The model bench then refused its two-pole fit, so startup_us
+   had no value at any corner, and the sign-off fault check failed the
+   fault, because it needs a row that goes from a pass to a failing
+   figure. The fault was replaced by a slip whose row is measured (the
+   gate's enable latch on the wrong clock phase, 80 runts at tt in the
+   enable timing bench).
+
 Loop bench timed out in CI
    The first loop bench needed 1115 s of CPU at tt here and had not
    finished after 60 minutes on the two-core CI machine. The loop now runs
@@ -193,6 +202,15 @@ Update divider stalled by its keeper
    the first stage (and the second at ff). The input-node keeper was
    removed. Keepers on node b and on each stage output hold for 1 us at
    every corner.
+
+Divider stage stalled after a long clock phase
+   Divider stages pasted after stage 5 (tried as a planted fault) stalled
+   once their clock period reached 20 ns. During the 10 ns low phase the
+   node-b keeper charges node y to about 0.62 V (tt), and at the next
+   rising edge it pulls b low before the output can evaluate. Stage 5 of
+   the product sees at most a 10 ns period (I at 1.6 GHz divided by 16),
+   where the update divider bench divides correctly at every corner, so
+   the design is unchanged. The margin is a factor of two in period.
 
 No operating point with rvt keepers
    With rvt keepers the operating point came out NaN. The keepers are lvt

@@ -356,3 +356,41 @@ def test_setup_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         bench.Setup()
+
+
+# =============================================================================
+# Update divider
+# =============================================================================
+
+def divided(division, periods, first=7, delay=0.04 * NS, period=0.3125 * NS):
+    inputs = period * np.arange(periods)
+    return inputs, inputs[first::division // 2] + delay
+
+
+def test_clock_division_known_answer():
+    assert bench.clock_division(*divided(32, 256)) == 32
+    assert bench.clock_division(*divided(128, 256)) == 128
+    assert bench.clock_division(*divided(16, 256, delay=0.5 * NS)) == 16
+
+
+def test_clock_division_needs_two_half_periods_after_the_first():
+    assert bench.clock_division(*divided(128, 210)) == 128
+    with pytest.raises(WaveformError):
+        bench.clock_division(*divided(128, 190))
+
+
+def test_clock_division_unequal_half_periods_fail():
+    inputs, outputs = divided(32, 256)
+    with pytest.raises(WaveformError):
+        bench.clock_division(inputs, np.sort(np.append(outputs, outputs[2] + 1 * NS)))
+
+
+@pytest.mark.parametrize("inputs, outputs", [
+    ([], [1e-9, 2e-9, 3e-9]),
+    ([0.0, 1e-9, float("nan")], [1e-9, 2e-9, 3e-9]),
+    ([0.0, 2e-9, 1e-9], [1e-9, 2e-9, 3e-9]),
+    (np.arange(10) * 1e-9, [1e-9, 2e-9, 30e-9]),
+])
+def test_clock_division_garbled_input_fails(inputs, outputs):
+    with pytest.raises(WaveformError):
+        bench.clock_division(inputs, outputs)

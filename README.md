@@ -67,6 +67,7 @@ run's chain runs find).
 | I-to-Q skew at s = 0 | -1.17 ps | -0.89 ps | -2.20 ps | | model bench, schematic |
 | XOR less XNOR gain at 3.2 GHz output | 9.15 mV/ps | 8.85 mV/ps | 9.54 mV/ps | | model bench, schematic |
 | Converter trim step at 3.2 GHz output | 0.286% | 0.354% | 0.250% | 0.3% budget | model bench, schematic |
+| Update divider division, I at 3.2 GHz | 32 | not run yet | not run yet | 32 | model bench, schematic |
 | Controller cases failed, of cases run | 0 of 58 | no corner | no corner | 0, at least 6 | logic, Icarus |
 | Outputs unknown after reset | 0 | no corner | no corner | 0 | logic, Icarus |
 
