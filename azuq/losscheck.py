@@ -3,11 +3,10 @@
 # =============================================================================
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from azuq.measure import WaveformError, _edges, check_waves, pulse_widths
+from azuq.measure import WaveformError, _edges, check_waves, pulse_widths, read_wrdata
 
 PINS       = ("out_i", "out_q", "out_ib", "out_qb")
 HYSTERESIS = 0.05               # of vdd, as the loop bench reads its edges
@@ -46,29 +45,7 @@ def read_record(path, names=()):
     and the last one is kept. A file cut short, a time that goes back, and
     any cell that is not a number still fail.
     """
-    path = Path(path)
-    text = path.read_text()
-    if not text.strip():
-        raise WaveformError(f"{path}: empty file")
-    if not text.endswith("\n"):
-        raise WaveformError(f"{path}: last line unterminated (truncated file)")
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    header = lines[0]
-    if header[0] != "time" or len(set(header)) != len(header):
-        raise WaveformError(f"{path}: header {' '.join(header[:4])} ... is not a vector list")
-    rows = []
-    for number, cells in enumerate(lines[1:], start=2):
-        if len(cells) != len(header):
-            raise WaveformError(f"{path}:{number}: {len(cells)} cells, header has {len(header)}")
-        try:
-            rows.append([float(cell) for cell in cells])
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: non-numeric cell") from None
-    table = np.array(rows, dtype=float).reshape(-1, len(header))
-    kept = np.concatenate([table[1:, 0] != table[:-1, 0], [True]])
-    table = table[kept]
-    waves = {name: table[:, column] for column, name in enumerate(header)}
-    return check_waves(waves, names, str(path))
+    return read_wrdata(path, names, last_of_repeated=True)
 
 
 # =============================================================================

@@ -17,8 +17,13 @@ class WaveformError(ValueError):
 # Reading
 # =============================================================================
 
-def read_wrdata(path, names=()):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names=(), last_of_repeated=False):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    With last_of_repeated, a row whose time the next row repeats is dropped,
+    for co-simulated runs, where ngspice writes a time point again for each
+    event pass of the controller model.
+    """
     path = Path(path)
     text = path.read_text()
     if not text.strip():
@@ -48,6 +53,8 @@ def read_wrdata(path, names=()):
             raise WaveformError(f"{path}:{number}: non-numeric cell") from None
 
     table = np.array(rows, dtype=float).reshape(-1, len(header))
+    if last_of_repeated:
+        table = table[np.concatenate([table[1:, 0] != table[:-1, 0], [True]])]
     waves = {name: table[:, column] for column, name in enumerate(header)}
     return check_waves(waves, names, str(path))
 

@@ -120,18 +120,24 @@ class ChainReading:
     input_error: float            # largest input duty error of a slot, fraction
 
 
+def rising_line(codes, values, least, name, label):
+    """Slope and offset of a least-squares line through values read at codes s,
+    which must rise with s; least is the number of distinct codes needed."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.shape != values.shape or codes.ndim != 1 or len(set(codes)) < least:
+        raise WaveformError(f"{name} needs {least} distinct codes, one reading each")
+    if not np.isfinite(values).all():
+        raise WaveformError(f"{label} must be finite")
+    slope, offset = np.polyfit(codes, values, 1)
+    if not slope > 0:
+        raise SettlingError(f"{label} do not rise with s: {dict(zip(codes, values))}")
+    return float(slope), float(offset)
+
+
 def fit_spacing(codes, errors):
     """Step and skew from spacing errors (s) read at codes s, by least squares."""
-    codes = np.asarray(codes, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if codes.shape != errors.shape or codes.ndim != 1 or len(set(codes)) < 3:
-        raise WaveformError("a spacing fit needs three distinct codes, one error each")
-    if not np.isfinite(errors).all():
-        raise WaveformError("spacing errors must be finite")
-    step, skew = np.polyfit(codes, errors, 1)
-    if not step > 0:
-        raise SettlingError(f"spacing does not rise with s: {dict(zip(codes, errors))}")
-    return float(step), float(skew)
+    return rising_line(codes, errors, 3, "a spacing fit", "spacing errors")
 
 
 def corrected_chain(chain, reading, target, edge_s):
@@ -432,16 +438,8 @@ def chain_reading(readings):
 
 def zero_crossing(codes, differences):
     """Value of s at which XOR less XNOR crosses zero, on a line through the readings."""
-    codes = np.asarray(codes, dtype=float)
-    differences = np.asarray(differences, dtype=float)
-    if codes.shape != differences.shape or codes.ndim != 1 or len(set(codes)) < 2:
-        raise WaveformError("a lock code needs two distinct codes, one reading each")
-    if not np.isfinite(differences).all():
-        raise WaveformError("detector readings must be finite")
-    slope, offset = np.polyfit(codes, differences, 1)
-    if not slope > 0:
-        raise SettlingError(f"XOR less XNOR does not rise with s: {dict(zip(codes, differences))}")
-    return float(-offset / slope)
+    slope, offset = rising_line(codes, differences, 2, "a lock code", "detector readings")
+    return -offset / slope
 
 
 def bracketed(codes, crossing):

@@ -7,7 +7,7 @@
 * tap, 10 to 13% of that step would be left at the decision 5 ns later
 * (2.1 to 2.4 mV, about 0.5 ps of window), and the charge would spread to
 * the other taps through the middle resistors. 12.5k at each tap leaves
-* under 0.5% at every corner for 14 uA of static current. Tap capacitors
+* under 0.5% at every corner for 14 uA of static current at tt. Tap capacitors
 * would take the charge back from behind 50k over hundreds of ns, so
 * repeated decisions would build up an offset.
 

@@ -343,3 +343,37 @@ Icarus, run on 2026-12-22.
      - ``monitor`` bench, ``tap_residue_mv``, ``signoff sim`` runs of
        2026-12-22 over 6 seeds. The bench was not run with the old ladder,
        so the residue before the fix is the estimate above.
+1.4 Cases found while the rows were built
+-----------------------------------------
+
+The model bench's tt gains were run through the model with a comparator
+offset added, as chopping turns it into a dead zone. The table gives the
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 9 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L13
+     - A comparator offset of 2 mV or more (0.44 ps of error at tt, with
+       4.52 mV/ps of detector gain) makes a dead zone wider than one code
+       step. Started at the lock code, the controller holds, probes one
+       step, holds again inside the dead zone, and probes back, so a probe
+       never gives evidence of a null and first lock is never reached in
+       20000 clock edges. Relock with stored codes starts the same way. At
+       1 mV relock takes 237 ns against 197 ns with no offset. The monitor
+       bench finds comparator offsets of 9 to over 30 mV under mismatch.
+     - serious
+     - Open. The comparator offset must come down below about 1.5 mV at
+       3 sigma, or the controller must take a hold at both sides of a
+       probe as a null while still refusing a stuck comparator (a probe
+       that grows until a decision appears is one route).
+     - ``azuq/model.py`` with the gains of the ``model`` bench at tt
+       (``signoff sim`` run of 2026-12-22) and ``comparator_offset_v`` set
+       to 0.5, 1, 2, 3, 5, 10, 20 and 30 mV. Listed as
+       ``review_lock_dead_zone``.
