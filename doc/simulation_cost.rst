@@ -51,6 +51,14 @@ power (loop bench on the schematic of the first generator, without the
 enable retimer, 2026-12-21). A 3 ps step moved the lock code found by the chain runs by 0.8 LSB and
 was not taken.
 
+A 3 ps step in the closed loop alone, with the chain runs kept at 2 ps, was
+tried on the present generator at tt (``signoff sim`` loop runs of
+2026-12-22, both on the schematic). It gave the same code at every update
+cycle and lock in cycle 12, but every spacing error read 0.16 to 0.25 ps
+lower and the residual was 0.189 ps against 0.299 ps. It saved 17% of the
+bench's CPU (2285 s against 2753 s), and was not taken, because the error
+is up to half an LSB of the adjuster.
+
 The lock-code search reads several codes in one run. The first code holds
 through the 10 ns start-up (the bias starts from zero in 5 to 7 ns), and
 each later code holds for 2.5 ns, of which the last four output periods
