@@ -128,12 +128,13 @@ def expected_flag(select, error_ps):
 
 
 def margin_ps(select, error_ps, difference, vdd, period=PERIOD):
-    """Margin of one decision in ps of spacing error, negative when wrong.
+    """Input margin of one decision in ps of spacing error.
 
     difference is the XOR average less the threshold at the comparator
     input, in volts. The XOR average moves 2 vdd / T per unit of spacing
     error, and the margin is signed so that it is positive on the side that
-    the row asks for.
+    the row asks for. The comparator's own offset is not in it, so a wrong
+    decision can still show a positive margin (see against_margin).
     """
     due = expected_flag(select, error_ps)
     if due is None:
@@ -143,6 +144,28 @@ def margin_ps(select, error_ps, difference, vdd, period=PERIOD):
     gain = 2 * vdd / period * 1e-12
     above = difference / gain
     return above if (select == HIGH) == due else -above
+
+
+def against_margin(case):
+    """Decisions of a case that disagree with the sign of their input margin.
+
+    Each sample reads 1 when it puts the XOR average above the threshold.
+    A sample against its margin was set by the comparator's offset or
+    kickback, not by the input.
+    """
+    due = expected_flag(case.select, case.error_ps)
+    if due is None:
+        raise MonitorError(f"error {case.error_ps} ps lies between the judged limits")
+    if len(case.margins) != 2 or not all(math.isfinite(value) for value in case.margins):
+        raise MonitorError(f"case needs two finite margins, got {case.margins!r}")
+    if case.first not in (0, 1) or case.second not in (0, 1):
+        raise MonitorError(f"decisions must be 0 or 1, got {case.first!r}, {case.second!r}")
+    count = 0
+    for sample, margin in zip((case.first, 1 - case.second), case.margins):
+        above = margin if (case.select == HIGH) == due else -margin
+        if margin != 0 and sample != int(above > 0):
+            count += 1
+    return count
 
 
 @dataclass
@@ -351,7 +374,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     _, names = measures()
 
-    false_total = missed_total = 0
+    false_total = missed_total = against_total = 0
     margins, residues_mv = [], []
     print(f"{'seed':>4} {'sel':>3} {'error_ps':>8} {'flag':>4} {'due':>4} "
           f"{'margin1_ps':>10} {'margin2_ps':>10} {'step_mv':>8} {'residue_mv':>10}")
@@ -364,6 +387,7 @@ def main():
         false_flags, missed_flags, least = tally(cases)
         false_total += false_flags
         missed_total += missed_flags
+        against_total += sum(against_margin(case) for case in cases)
         margins.append(least)
         residues_mv.append(max(abs(residue) for residue, _ in residues) * 1e3)
         for case, (residue, step) in zip(cases, residues):
@@ -374,8 +398,12 @@ def main():
                   f"{step * 1e3:8.2f} {residue * 1e3:10.3f}")
 
     # figures over the seeds
+    # worst_margin_ps is the mismatch statistic of each seed's least input
+    # margin, so with six seeds it can lie below every margin in the table.
     print(f"false_flags = {false_total}")
     print(f"missed_flags = {missed_total}")
+    print(f"decisions_against_margin = {against_total}")
+    print(f"least_margin_ps = {min(margins):.3f}")
     print(f"worst_margin_ps = {mismatch.statistic(margins, 'min'):.3f}")
     print(f"tap_residue_mv = {mismatch.statistic(residues_mv, 'max'):.3f}")
     print(f"cpu_s = {cpu_seconds():.0f}")

@@ -139,6 +139,39 @@ def test_tally_refuses_garbled_cases(bad):
         monitor.tally(bad)
 
 
+def test_against_margin_known_answers():
+    # above its threshold by 1.5 ps, read above twice, once, and not at all
+    assert monitor.against_margin(Case(HIGH, 6.0, 1, 0, (1.5, 1.5))) == 0
+    assert monitor.against_margin(Case(HIGH, 6.0, 1, 1, (1.5, 1.5))) == 1
+    assert monitor.against_margin(Case(HIGH, 6.0, 0, 1, (1.5, 1.5))) == 2
+
+    # below vhi, where a positive margin means below
+    assert monitor.against_margin(Case(HIGH, 3.0, 0, 1, (1.5, 1.5))) == 0
+    assert monitor.against_margin(Case(HIGH, 3.0, 1, 0, (1.5, 1.5))) == 2
+
+    # below vlo, read below twice; then the same samples against a wrong-side input
+    assert monitor.against_margin(Case(LOW, -6.0, 0, 1, (1.5, 1.5))) == 0
+    assert monitor.against_margin(Case(LOW, -6.0, 0, 1, (-1.5, -1.5))) == 2
+
+
+def test_against_margin_counts_each_sample_in_both_orders():
+    # only the second sample is against its margin, whichever margin is negative
+    assert monitor.against_margin(Case(HIGH, 6.0, 1, 0, (1.5, -0.5))) == 1
+    assert monitor.against_margin(Case(HIGH, 6.0, 1, 1, (-0.5, 1.5))) == 2
+    assert monitor.against_margin(Case(HIGH, 6.0, 0, 0, (-0.5, 1.5))) == 0
+
+
+@pytest.mark.parametrize("bad", [
+    Case(HIGH, 4.5, 1, 0, (1.0, 1.0)),
+    Case(HIGH, 6.0, 1, 0, (1.0,)),
+    Case(HIGH, 6.0, 1, 0, (1.0, math.nan)),
+    Case(LOW, -6.0, 0, 2, (1.0, 1.0)),
+])
+def test_against_margin_refuses_garbled_cases(bad):
+    with pytest.raises(MonitorError):
+        monitor.against_margin(bad)
+
+
 # =============================================================================
 # Reading a run
 # =============================================================================
