@@ -57,8 +57,9 @@ run's chain runs find).
 | Adjuster reach and mean step, range 3, 3.2 GHz input | 32.0 ps, 0.512 ps | 33.7 ps, 0.539 ps | 29.1 ps, 0.468 ps | 20 ps, 1 ps | chain, schematic |
 | Least trim margin over 3.2 and 6.4 GHz at 45% and 55% duty, range failures | 15.5 ps, 0 | 17.3 ps, 0 | 11.9 ps, 0 | 0 ps, 0 | chain, schematic |
 | Adjuster reversals over the code, both band ends | 0 | 1 | 4 | 0 (not met, listed) | chain, schematic |
-| Monitor false and missed flags over 6 mismatch seeds | 0, 12 | 0, 12 | 0, 12 | 0, 0 (not met, listed) | monitor, schematic |
-| Ladder tap residue at the first decision after a select change | 0.052 mV | 0.077 mV | 0.037 mV | | monitor, schematic |
+| Monitor false and missed flags over 6 mismatch seeds | 0, 0 | 3, 5 | 0, 0 | 0, 0 (not met at ss, listed) | monitor, schematic |
+| Least input margin at the comparator over 6 seeds, mismatch statistic | 0.729 ps | -0.602 ps | 0.697 ps | | monitor, schematic |
+| Ladder tap residue at the first decision after a select change | 0.204 mV | 0.245 mV | 0.295 mV | | monitor, schematic |
 | Model against settling run, 50 to 54% duty step at 6.4 GHz | 13.04% | 0% | 0% | 20% | model_check, settling run with behavioural clock chain |
 | Lock held through a slow-gear frame before the step | held | held | held | held | model_check, settling run with behavioural clock chain |
 | Reset release to all four outputs enabled at 1.6 GHz output | 3.91 us | 3.91 us | 3.91 us | 8 us | model (model bench) |
@@ -72,7 +73,9 @@ run's chain runs find).
 
 The chain, monitor and model_check figures are from `signoff sim` runs of
 2026-12-22. The monitor and model_check runs used the present ladder with
-12.5 kohm at each tap. The model_check settling run has the clock chain
+12.5 kohm at each tap. The monitor figures come from the StrongARM
+comparator with a clocked tail and a self-timed reset, and the loop, model
+and model_check figures from the comparator before it. The model_check settling run has the clock chain
 behavioural and fitted at the corner, the detector and comparator on
 transistors and the logic co-simulated; the comparison with a whole-transistor
 settling run is not built. The model bench figures are from runs of 2026-12-22 (`make model C=tt`),
@@ -106,7 +109,7 @@ benches, and the other block benches were run at tt alone.
 | Update divider output from a 3.2 GHz phase, false edges over 1 us holds | 100.0 MHz, 0 | fin/32, 0 | update_divider, schematic |
 | XOR gain and asymmetry | 9.07 mV/ps, -0.18 ps | 0.2 ps budget | xor, schematic |
 | Detector wrong pairs over 0.5 ps code steps | 0 | 0 | detector_step, schematic |
-| Comparator wrong decisions at +-0.2 mV, delay | 0, 68 ps | | comparator, schematic |
+| Comparator wrong decisions at +-0.2 mV, delay | 0, 127 ps | | comparator, schematic (2026-12-22) |
 
 The figure shows the run at tt. The adjuster value steps down from its
 preset, and lock is asserted in the 12th update cycle on the first decision
