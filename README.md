@@ -42,18 +42,18 @@ model fitted to the blocks at that corner, and the logic figures come from
 RTL simulation in Icarus. Rows that are not met or not built yet stand in
 `signoff/pending`.
 
-The whole-generator figures come from the loop bench in the CI run of
-commit ab849d9 on 2026-12-22 (`make loop C=tt`, 6.4 GHz input at 50% duty,
+The whole-generator figures come from `signoff sim` loop runs of 2026-12-22
+with the self-timed comparator (`make loop C=tt`, 6.4 GHz input at 50% duty,
 10 fF on each output, preset 3.5 to 4 LSB from the lock code that the same
 run's chain runs find).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Preset off the lock code | +3.63 LSB | -3.50 LSB | -3.54 LSB | 3.5 to 4 LSB | loop, schematic with logic |
+| Preset off the lock code | +3.62 LSB | -3.53 LSB | -3.54 LSB | 3.5 to 4 LSB | loop, schematic with logic |
 | Lock asserted and held, final code within 1 LSB of the lock code | update cycle 12 | update cycle 12 | update cycle 12 | within 16 cycles | loop, schematic with logic |
 | Largest rising-edge spacing error at the pins, last four update cycles | 0.30 ps | 0.61 ps | 0.40 ps | 2.5 ps | loop, schematic with logic |
 | Output duty cycle at the pins, untrimmed (trims at 8) | 51.14 to 51.20% | 51.90 to 51.95% | 50.61 to 50.66% | 50 +- 1.5% after trim | loop, schematic with logic |
-| Supply power of the analog blocks at 3.2 GHz output | 0.69 mW | 0.59 mW | 0.87 mW | 3 mW at tt | loop, schematic with logic |
+| Supply power of the analog blocks at 3.2 GHz output | 0.87 mW | 0.71 mW | 1.11 mW | 3 mW at tt | loop, schematic with logic |
 | Adjuster reach and mean step, range 3, 3.2 GHz input | 32.0 ps, 0.512 ps | 33.7 ps, 0.539 ps | 29.1 ps, 0.468 ps | 20 ps, 1 ps | chain, schematic |
 | Least trim margin over 3.2 and 6.4 GHz at 45% and 55% duty, range failures | 15.5 ps, 0 | 17.3 ps, 0 | 11.9 ps, 0 | 0 ps, 0 | chain, schematic |
 | Adjuster reversals over the code, both band ends | 0 | 1 | 4 | 0 (not met, listed) | chain, schematic |
@@ -73,9 +73,9 @@ run's chain runs find).
 
 The chain, monitor and model_check figures are from `signoff sim` runs of
 2026-12-22. The monitor and model_check runs used the present ladder with
-12.5 kohm at each tap. The monitor figures come from the StrongARM
-comparator with a clocked tail and a self-timed reset, and the loop, model
-and model_check figures from the comparator before it. The model_check settling run has the clock chain
+12.5 kohm at each tap. The loop and monitor figures come from the StrongARM
+comparator with a clocked tail and a self-timed reset, and the model and
+model_check figures from the comparator before it. The model_check settling run has the clock chain
 behavioural and fitted at the corner, the detector and comparator on
 transistors and the logic co-simulated; the comparison with a whole-transistor
 settling run is not built. The model bench figures are from runs of 2026-12-22 (`make model C=tt`),
