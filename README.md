@@ -73,9 +73,10 @@ run's chain runs find).
 
 The chain, monitor and model_check figures are from `signoff sim` runs of
 2026-12-22. The monitor and model_check runs used the present ladder with
-12.5 kohm at each tap. The loop and monitor figures come from the StrongARM
-comparator with a clocked tail and a self-timed reset, and the model and
-model_check figures from the comparator before it. The model_check settling run has the clock chain
+12.5 kohm at each tap. The loop and monitor figures, and the model figures at tt
+(3.91 us and 197 ns again), come from the StrongARM comparator with a
+clocked tail and a self-timed reset. The model_check figures and the model
+figures at ss and ff come from the comparator before it. The model_check settling run has the clock chain
 behavioural and fitted at the corner, the detector and comparator on
 transistors and the logic co-simulated; the comparison with a whole-transistor
 settling run is not built. The model bench figures are from runs of 2026-12-22 (`make model C=tt`),
