@@ -262,7 +262,9 @@ def chain_run(setup, name, definitions, instances, slots):
         "* phase duty cycles by about 1%.",
         ".ic " + " ".join(f"v(avg_{name})={setup.vdd / 2:.4f} v(xavg_{name}.mid)={setup.vdd / 2:.4f}"
                           for name in AVERAGES),
-        ".options method=trap noopiter",
+        "* At ff the operating point of a mismatched deck went to NaN in the bias",
+        "* without a leak to ground on every node.",
+        ".options method=trap noopiter rshunt=1e10",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
