@@ -297,6 +297,12 @@ def chain_run(setup, name, definitions, instances, slots):
                     for phase in PHASES}
         xor = (quadtrim.window_average(time, waves["v(x)"], slot.start, slot.stop)
                - quadtrim.window_average(time, waves["v(xb)"], slot.start, slot.stop))
+        for phase in PHASES:
+            toggles = measure.crossings(time, waves[f"v(ph_{phase})"], setup.vdd / 2, "rise",
+                                        hysteresis)
+            if np.count_nonzero((toggles >= slot.start) & (toggles <= slot.stop)) < 2:
+                raise QuadratureError(f"{name}: converter output {phase} stopped at s = "
+                                      f"{slot.code}, trims {slot.trims}")
         inside = {phase: edges[(edges >= slot.start) & (edges <= slot.stop)]
                   for phase, edges in rises.items()}
         inside_falls = {phase: edges[(edges >= slot.start) & (edges <= slot.stop)]
@@ -351,8 +357,8 @@ def comparator_offset(setup, name, definitions, line):
     changes = [measure.crossings(time, run.waves["v(cmp)"], setup.vdd / 2, direction,
                                  0.2 * setup.vdd) for direction in ("rise", "fall")]
     if sum(np.count_nonzero(edges >= start) for edges in changes) < 2:
-        raise QuadratureError(f"{name}: the comparator stopped changing its decision, "
-                              f"offset beyond the loop's reach")
+        raise QuadratureError(f"{name}: the comparator stopped changing its decision (stuck, or "
+                              f"offset beyond the loop's reach)")
     offset, _ = quadtrim.settled_offset(time, level, start, LOOP_STOP, LOOP_SWING)
     return offset
 
@@ -481,9 +487,15 @@ def main():
         sys.exit(f"quadrature: {setup.seeds} mismatch seeds, two or more needed")
     print(f"corner {setup.corner}, {setup.seeds} seeds, sigma_vt {setup.sigma * 1e3:g} mV")
 
-    seeds = []
+    # A seed whose clock stops or whose run fails is listed and fails the
+    # bench, and the other seeds are still run for their figures.
+    seeds, failed = [], []
     for number in range(1, setup.seeds + 1):
-        seeds.append(run_seed(setup, number))
+        try:
+            seeds.append(run_seed(setup, number))
+        except (QuadratureError, ngspice.NgspiceError, measure.WaveformError) as error:
+            failed.append(number)
+            print(f"seed {number} failed: {str(error).splitlines()[0]}")
         print(f"seed {number} done, {cpu_seconds():.0f} CPU s so far")
 
     # per-seed table
@@ -502,16 +514,21 @@ def main():
               + ", ".join(f"{phase} {value:.2f}%" for phase, value in seed.after.duty_pct.items()))
 
     # figures over the seeds
-    print(f"pretrim_error_ps = "
-          f"{quadcheck.seed_statistic([seed.before.error_ps for seed in seeds]):.3f}")
-    print(f"error_ps = {quadcheck.seed_statistic([seed.after.error_ps for seed in seeds]):.3f}")
-    print(f"pretrim_duty_error_pct = "
-          f"{quadcheck.seed_statistic([seed.before.duty_error_pct for seed in seeds]):.3f}")
-    print(f"duty_error_pct = "
-          f"{quadcheck.seed_statistic([seed.after.duty_error_pct for seed in seeds]):.3f}")
-    print(f"comparator_offset_mv = "
-          f"{quadcheck.seed_statistic([seed.offset * 1e3 for seed in seeds]):.3f}")
+    names = {"error_ps": lambda seed: seed.after.error_ps,
+             "pretrim_error_ps": lambda seed: seed.before.error_ps,
+             "duty_error_pct": lambda seed: seed.after.duty_error_pct,
+             "pretrim_duty_error_pct": lambda seed: seed.before.duty_error_pct,
+             "comparator_offset_mv": lambda seed: seed.offset * 1e3}
+    prefix = "running_seeds_" if failed else ""
+    if len(seeds) >= 2:
+        for name, value in names.items():
+            print(f"{prefix}{name} = "
+                  f"{quadcheck.seed_statistic([value(seed) for seed in seeds]):.3f}")
+    print(f"failed_seeds = {len(failed)}")
     print(f"cpu_s = {cpu_seconds():.0f}")
+    if failed:
+        sys.exit(f"quadrature: seeds {', '.join(str(number) for number in failed)} failed, "
+                 f"so the rows have no figure")
 
 
 if __name__ == "__main__":
