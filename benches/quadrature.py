@@ -57,14 +57,15 @@ ATTEMPTS     = 3                # runs around the adjuster null
 # Comparator offset loop
 # -----------------------------------------------------------------------------
 # The comparator fires at the 100 MHz update clock and an integrator moves
-# its input difference against each decision. The slope decays with time,
-# so the difference closes on the decision threshold like a slow binary
-# search. The offset depends on the clock: one tt seed gave -58.3, -64.5
-# and -67.0 mV at 1000, 200 and 100 MHz.
+# its input difference against each decision, from the first decision on.
+# The slope decays with time, so the difference closes on the decision
+# threshold like a slow binary search. The offset depends on the clock: one
+# tt seed gave -58.3, -64.5 and -67.0 mV at 1000, 200 and 100 MHz.
 CLOCK_PERIOD = 10e-9
-LOOP_SLOPE   = 4e-3 / 1e-9      # 140 mV of reach in all
+FIRST_FIRE   = CLOCK_PERIOD + 0.2e-9   # just after the first decision
+LOOP_SLOPE   = 8e-3 / 1e-9      # 280 mV of reach in all
 LOOP_DECAY   = 35e-9
-LOOP_STOP    = 200e-9
+LOOP_STOP    = 220e-9
 LOOP_WINDOW  = 30e-9
 LOOP_SWING   = 1e-3
 LOOP_STEP    = 2e-12
@@ -320,7 +321,7 @@ def chain_run(setup, name, definitions, instances, slots):
 def comparator_offset(setup, name, definitions, line):
     """Input offset of the seed's comparator, held by a decision-driven integrator."""
     data = f"{name}.txt"
-    slope = f"{LOOP_SLOPE:g}*exp(-time/{LOOP_DECAY:g})"
+    slope = f"{LOOP_SLOPE:g}*exp(-(time-{FIRST_FIRE:g})/{LOOP_DECAY:g})*u(time-{FIRST_FIRE:g})"
     text = "\n".join([
         f"AZUQ quadrature {name}, comparator offset loop",
         setup.header,
