@@ -66,8 +66,8 @@ FIRST_FIRE   = CLOCK_PERIOD + 0.2e-9   # just after the first decision
 LOOP_SLOPE   = 8e-3 / 1e-9      # 280 mV of reach in all
 LOOP_DECAY   = 35e-9
 LOOP_STOP    = 220e-9
-LOOP_WINDOW  = 30e-9
-LOOP_SWING   = 1e-3
+LOOP_WINDOW  = 60e-9            # six decisions, which need not alternate
+LOOP_SWING   = 3e-3
 LOOP_STEP    = 2e-12
 SOURCE_OHM   = 1e3
 
