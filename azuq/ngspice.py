@@ -3,6 +3,7 @@
 # =============================================================================
 
 import re
+import resource
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +11,13 @@ from pathlib import Path
 from azuq.measure import read_wrdata
 
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+
+
+def cpu_seconds():
+    """User and system CPU of this process and its finished ngspice runs."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 # ngspice often exits 0 after an error, so the log decides
 ERROR_LINE  = re.compile(r"\bError\b|\berror:"

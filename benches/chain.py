@@ -9,7 +9,6 @@ Run by signoff as a command bench (signoff sim signoff/azuq.toml chain).
 
 import math
 import os
-import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,12 +87,6 @@ PHASES            = ["i", "q", "ib", "qb"]
 
 class ChainError(RuntimeError):
     """A run or a reading that the bench cannot use."""
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # =============================================================================
@@ -568,9 +561,9 @@ def chain_run(setup, name, freq, duty, slots, loaded=False):
     data = f"{name}.txt"
     title = f"AZUQ chain {name}, {freq / 1e9:.1f} GHz at {100 * duty:.0f}% duty, {len(slots)} codes"
     path.write_text(chain_deck(setup, title, freq, duty, slots, stop, loaded, data))
-    before = cpu_seconds()
+    before = ngspice.cpu_seconds()
     run = ngspice.run(path, setup.folder, wrdata=data, stop_time=stop)
-    spent = cpu_seconds() - before
+    spent = ngspice.cpu_seconds() - before
     setup.runs.append((name, stop, spent))
     print(f"run {name}: {stop * 1e9:.1f} ns, {spent:.0f} CPU s")
 
@@ -854,7 +847,7 @@ def main():
     failures, least = case_summary(cases)
     print(f"range_failures = {failures}")
     print(f"trim_margin_ps = {least * 1e12:.3f}")
-    print(f"CPU {cpu_seconds():.0f} s in all, {len(setup.runs)} runs")
+    print(f"CPU {ngspice.cpu_seconds():.0f} s in all, {len(setup.runs)} runs")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,6 @@ loop on the stand-ins of benches/behavioural.
 import argparse
 import math
 import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -45,12 +44,6 @@ AVERAGE_NODES = {"avg_x": "x", "avg_xb": "xb", "avg_i": "ph_i", "avg_q": "ph_q",
 # update divider and the converter trim banks leave the whole generator with
 # no reliable operating point, and the bias starts from zero in 5 to 7 ns.
 SUPPLY = "vdd vdd 0 pwl(0 0 100p {vdd})"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # -----------------------------------------------------------------------------
@@ -352,7 +345,7 @@ def main():
         readings.update(chain_run(setup, [preset], runs))
     print(f"corner {setup.corner}: lock code {lock:.2f}, preset s = {preset} "
           f"({preset - lock:+.2f} LSB), {runs} chain runs reading {len(readings)} codes, "
-          f"{cpu_seconds():.0f} CPU s so far")
+          f"{ngspice.cpu_seconds():.0f} CPU s so far")
 
     # closed loop
     library, order = build_controller(setup, preset)
@@ -361,7 +354,7 @@ def main():
     path.write_text(loop_deck(setup, library, order, readings[preset], stop))
     run = ngspice.run(path, setup.folder, wrdata="loop.txt", stop_time=stop)
     report(setup, run.waves, lock, preset)
-    print(f"CPU {cpu_seconds():.0f} s in all")
+    print(f"CPU {ngspice.cpu_seconds():.0f} s in all")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,6 @@ import dataclasses
 import datetime
 import json
 import os
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -96,12 +95,6 @@ class BenchError(RuntimeError):
 
 class SwallowedPulse(WaveformError):
     """A clock whose edges are missing or doubled inside a read window."""
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # =============================================================================
@@ -912,7 +905,7 @@ def check(setup, gains, edge_s):
     lock_before, lock_after = locks[settling.DUTY_BEFORE], locks[settling.DUTY_AFTER]
     print(f"stand-ins fitted: step {chain.step_s * 1e12:.4f} ps, skew {chain.skew_s * 1e12:.3f} ps, "
           f"output {chain.phase_resistance:.0f} ohm; open-loop lock codes {lock_before:.2f} and "
-          f"{lock_after:.2f}; {cpu_seconds():.0f} CPU s so far")
+          f"{lock_after:.2f}; {ngspice.cpu_seconds():.0f} CPU s so far")
 
     # logic
     library, order = settling_model(folder, preset, range_code, monitor, settling.settle_band(lock_after))
@@ -924,7 +917,7 @@ def check(setup, gains, edge_s):
     waves = settling.run_until_done(path, folder, "settling.txt")
     records = settling.update_records(waves, setup.vdd)
     print(f"settling run ended at {waves['time'][-1] * 1e9:.1f} ns after {len(records.times)} "
-          f"update edges, {cpu_seconds():.0f} CPU s so far")
+          f"update edges, {ngspice.cpu_seconds():.0f} CPU s so far")
     if np.any(records.ranges != range_code):
         raise BenchError(f"the range left {range_code} during the run")
 
@@ -995,7 +988,7 @@ def main():
         gain, detector_offset = detector_run(setup, label)
         raw_duty, trim, edge = converter_run(setup, label)
         fits[label] = Fits(steps, skew * 1e12, gain, detector_offset, trim, raw_duty, edge)
-        print(f"{label} fits done, {cpu_seconds():.0f} CPU s so far")
+        print(f"{label} fits done, {ngspice.cpu_seconds():.0f} CPU s so far")
 
     # figures
     for label, fit in fits.items():
@@ -1046,15 +1039,15 @@ def main():
     record_gains(setup, gains.values())
     print(f"startup_us = {startup * 1e6:.4f}")
     print(f"relock_ns = {relock * 1e9:.2f}")
-    print(f"CPU {cpu_seconds():.0f} s for the fits")
+    print(f"CPU {ngspice.cpu_seconds():.0f} s for the fits")
     if args.check:
         check(setup, gains["3g2"], fits["3g2"].edge_s)
-    print(f"CPU {cpu_seconds():.0f} s in all, bench and ngspice runs")
+    print(f"CPU {ngspice.cpu_seconds():.0f} s in all, bench and ngspice runs")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (BenchError, WaveformError, ngspice.NgspiceError, settling.SettlingError) as error:
-        print(f"CPU {cpu_seconds():.0f} s when stopped")
+        print(f"CPU {ngspice.cpu_seconds():.0f} s when stopped")
         sys.exit(f"model: {error}")

@@ -9,7 +9,6 @@ Run by signoff as a command bench (signoff sim signoff/azuq.toml monitor).
 
 import math
 import os
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -65,12 +64,6 @@ xcomparator upd_clk cmp_p cmp_n cmp vdd 0 comparator
 
 class MonitorError(ValueError):
     """A decision or level that the bench cannot read."""
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # -----------------------------------------------------------------------------
@@ -406,7 +399,7 @@ def main():
     print(f"least_margin_ps = {min(margins):.3f}")
     print(f"worst_margin_ps = {mismatch.statistic(margins, 'min'):.3f}")
     print(f"tap_residue_mv = {mismatch.statistic(residues_mv, 'max'):.3f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ Run by signoff as a command bench (signoff sim signoff/azuq.toml quadrature).
 import importlib.util
 import math
 import os
-import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -112,12 +111,6 @@ VECTORS = ([f"v(ph_{phase})" for phase in PHASES] + [f"v({pin})" for pin in PINS
 
 class QuadratureError(RuntimeError):
     """A run or a reading that the bench cannot use."""
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # =============================================================================
@@ -277,9 +270,9 @@ def chain_run(setup, name, definitions, instances, slots):
     ]) + "\n"
     path = setup.folder / f"{name}.sp"
     path.write_text(text)
-    before = cpu_seconds()
+    before = ngspice.cpu_seconds()
     run = ngspice.run(path, setup.folder, wrdata=data, stop_time=stop)
-    print(f"run {name}: {stop * 1e9:.2f} ns, {cpu_seconds() - before:.0f} CPU s")
+    print(f"run {name}: {stop * 1e9:.2f} ns, {ngspice.cpu_seconds() - before:.0f} CPU s")
 
     waves = run.waves
     missing = [vector for vector in VECTORS if vector not in waves]
@@ -497,7 +490,7 @@ def main():
         except (QuadratureError, ngspice.NgspiceError, measure.WaveformError) as error:
             failed.append(number)
             print(f"seed {number} failed: {str(error).splitlines()[0]}")
-        print(f"seed {number} done, {cpu_seconds():.0f} CPU s so far")
+        print(f"seed {number} done, {ngspice.cpu_seconds():.0f} CPU s so far")
 
     # per-seed table
     print(f"{'seed':>4} {'vos_mv':>7} {'trims':>11} {'s':>4} {'runs':>4} "
@@ -526,7 +519,7 @@ def main():
             print(f"{prefix}{name} = "
                   f"{quadcheck.seed_statistic([value(seed) for seed in seeds]):.3f}")
     print(f"failed_seeds = {len(failed)}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
     if failed:
         sys.exit(f"quadrature: seeds {', '.join(str(number) for number in failed)} failed, "
                  f"so the rows have no figure")

@@ -309,9 +309,15 @@ Icarus, run on 2026-12-22.
        3.5 and 4.9 ps of I-to-Ib error at three sigma against 2.5 ps for
        the whole row.
      - serious
-     - Open. The quadrature bench with mismatch seeds, which must come
-       first, is not built.
-     - Listed in ``signoff/pending`` (``quadrature_error``, ``duty_cycle``).
+     - Open. The quadrature bench is built. With the first comparator its
+       rows were set by that comparator's offset. With the offset forced to
+       zero on the same runs (a diagnostic outside the bench), I-to-Q
+       stayed within 0.52 ps while Q-to-Ib and Ib-to-Qb reached 2.63 ps at
+       tt and 3.21 ps at ff, and the seed statistic was 4.00 and 4.92 ps,
+       so L8 alone still fails row 2. The converter is not resized yet.
+     - ``quadrature`` bench, ``signoff sim`` runs of 2026-12-22 over 6
+       seeds, schematic. Listed in ``signoff/pending``
+       (``quadrature_error``, ``duty_cycle``).
    * - L9
      - The update divider's first stage loads I alone with about 0.5 fF,
        worth about 0.9 ps of fixed Q-to-Ib and Ib-to-Qb error at tt.
@@ -342,13 +348,15 @@ Icarus, run on 2026-12-22.
        21 mV. The thresholds are unchanged (``ladder`` bench).
      - ``monitor`` bench, ``tap_residue_mv``, ``signoff sim`` runs of
        2026-12-22 over 6 seeds. The bench was not run with the old ladder,
-       so the residue before the fix is the estimate above.
+       so the residue before the fix is the estimate above. With the
+       self-timed StrongARM comparator the residue is 0.204, 0.245 and
+       0.295 mV at tt, ss and ff (same day's runs).
 1.4 Cases found while the rows were built
 -----------------------------------------
 
-The model bench's tt gains were run through the model with a comparator
-offset added, as chopping turns it into a dead zone. The table gives the
-case.
+L13 came from the model bench's tt gains run through the model with a
+comparator offset added, as chopping turns it into a dead zone, and L14
+from the quadrature bench. The table gives the cases.
 
 .. list-table::
    :header-rows: 1
@@ -366,14 +374,27 @@ case.
        step, holds again inside the dead zone, and probes back, so a probe
        never gives evidence of a null and first lock is never reached in
        20000 clock edges. Relock with stored codes starts the same way. At
-       1 mV relock takes 237 ns against 197 ns with no offset. The monitor
-       bench finds comparator offsets of 9 to over 30 mV under mismatch.
+       1 mV relock takes 237 ns against 197 ns with no offset. The first
+       comparator's offset under mismatch was -103 to +162 mV (quadrature
+       bench, six seeds).
      - serious
-     - Open. The comparator offset must come down below about 1.5 mV at
-       3 sigma, or the controller must take a hold at both sides of a
-       probe as a null while still refusing a stuck comparator (a probe
-       that grows until a decision appears is one route).
+     - Partly fixed. The self-timed StrongARM comparator gives 0.44 mV
+       sigma over six seeds at tt (largest 0.80 mV), so the dead zone now
+       spans less than one code step at tt. A mean plus three sigma of
+       about 1.7 mV leaves little margin to 2 mV. The controller should
+       still take a hold at both sides of a probe as a null while refusing
+       a stuck comparator (a probe that grows until a decision appears is
+       one route).
      - ``azuq/model.py`` with the gains of the ``model`` bench at tt
        (``signoff sim`` run of 2026-12-22) and ``comparator_offset_v`` set
        to 0.5, 1, 2, 3, 5, 10, 20 and 30 mV. Listed as
        ``review_lock_dead_zone``.
+   * - L14
+     - For one of six mismatch seeds at tt and ff, at 6.4 GHz input, the
+       balun's bn output bottoms at 0.365 V and the ckp-side squaring
+       inverter of the adjuster rises only to 0.22 V, so ckp stays low and
+       the divider never toggles.
+     - serious
+     - Open. Lower the squaring trip point or raise the balun swing.
+     - ``quadrature`` bench, ``failed_seeds``, ``signoff sim`` runs of
+       2026-12-22 (seed 3 at tt and ff). The chain bench runs no mismatch.

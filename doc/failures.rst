@@ -58,6 +58,20 @@ Planted fault judged by a refused fit
    gate's enable latch on the wrong clock phase, 80 runts at tt in the
    enable timing bench).
 
+Phase averages loading the converters at start-up
+   The quadrature bench's RC averages started at 0 V, and the current into
+   their input resistors loaded the converter and XOR outputs for several
+   ns, so the phase duty read about 1.1% low at 2 ns. Both poles of every
+   average are now preset to mid-supply with ``.ic``.
+
+Offset loop judged too early
+   The quadrature bench's comparator offset loop first ran its integrator
+   on the comparator's power-up state and spent 20 mV of reach the wrong
+   way, and its check wanted two rising decisions in 30 ns. Converging
+   loops and offsets above +70 mV were reported as stuck. The integrator
+   now starts at the first decision with 280 mV of reach, and the last six
+   decisions must hold the level within 3 mV with at least two changes.
+
 Loop bench timed out in CI
    The first loop bench needed 1115 s of CPU at tt here and had not
    finished after 60 minutes on the two-core CI machine. The loop now runs
@@ -187,6 +201,14 @@ Divider double toggle without its load
    adjuster, adjuster_sweep and window_gap benches still run the divider
    unloaded.
 
+Clock stopped under mismatch at 6.4 GHz
+   For one of six mismatch seeds at tt and ff, the balun's bn output
+   bottoms at 0.365 V and the ckp-side squaring inverter of the adjuster
+   rises only to 0.22 V, so ckp stays low and the divider never toggles
+   (quadrature bench). The chain bench has no mismatch and never showed
+   it. Not fixed yet. Lowering the squaring trip point or raising the
+   balun swing are the routes.
+
 1.3 Bias and update clock
 -------------------------
 
@@ -268,7 +290,39 @@ Comparator offset under mismatch
    pair and the 4-fin precharge devices dominate it, while the sizing
    comment covers only the input pair (0.56 mV). Chopping turns such an
    offset into a dead zone of about +-3 ps, which holds the monitor's
-   pairs and would hold the quadrature loop too. Not fixed yet.
+   pairs and would hold the quadrature loop too. The quadrature bench later
+   found -103 to +162 mV over its six seeds, enough to rail every duty trim.
+   Fixed by the StrongARM below.
+
+Comparator pair in triode
+   With the pair's sources on vss and the clock switches above it, the pair
+   drains sat at 0 V at the firing edge and the pair had almost no gain. At
+   tt a 10 mV shift on a clock switch or a latch device moved the decision
+   by more than 64 mV, and one on a 4-fin precharge device by 27 mV. The
+   comparator is now a StrongARM with a clocked tail and precharged pair
+   drains. The pair refers latch NMOS mismatch at 0.27 and latch PMOS
+   mismatch at 0.16 of its value to the input, for 0.44 mV sigma over six
+   seeds at tt.
+
+Tail kick through unequal source impedances
+   With a clocked tail the pair draws its channel charge from both inputs at
+   the firing edge. The XOR average recovers more slowly than the ladder
+   tap, so the kick read as 8 mV of offset at tt. An 8-fin bleed keeps the
+   pair conducting during reset and leaves 0.5 mV, for 250 uA at tt while
+   the comparator is in reset.
+
+Precharge kick left on the average
+   With the reset at the rising clock, the precharge edge kicked both inputs
+   5 ns before the next decision, and the kick was still decaying through
+   the average, so the monitor read the XOR side 4 to 6 ps high. The reset
+   is now self-timed from the decision, so the two kicks nearly cancel and
+   0.007 mV is left 10 ps before the next firing.
+
+Monitor margin without the comparator
+   The monitor's margin is the input difference alone. It stayed positive
+   through 12 missed flags, and its seed statistic printed below every
+   margin in the table. The bench now counts decisions that go against
+   their margin and prints the least margin beside the statistic.
 
 1.5 Controller
 --------------
