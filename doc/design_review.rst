@@ -310,7 +310,9 @@ Icarus, run on 2026-12-22.
        the whole row.
      - serious
      - Open. The quadrature bench is built. With the first comparator its
-       rows were set by that comparator's offset. With the offset forced to
+       rows were set by that comparator's offset (28.06 ps at ss). With
+       the self-timed StrongARM it gives 3.256 ps and 1.710% at ss, and no
+       figure at tt and ff, where one seed stops the clock (L14). With the offset forced to
        zero on the same runs (a diagnostic outside the bench), I-to-Q
        stayed within 0.52 ps while Q-to-Ib and Ib-to-Qb reached 2.63 ps at
        tt and 3.21 ps at ff, and the seed statistic was 4.00 and 4.92 ps,
@@ -378,13 +380,13 @@ from the quadrature bench. The table gives the cases.
        comparator's offset under mismatch was -103 to +162 mV (quadrature
        bench, six seeds).
      - serious
-     - Partly fixed. The self-timed StrongARM comparator gives 0.44 mV
-       sigma over six seeds at tt (largest 0.80 mV), so the dead zone now
-       spans less than one code step at tt. A mean plus three sigma of
-       about 1.7 mV leaves little margin to 2 mV. The controller should
-       still take a hold at both sides of a probe as a null while refusing
-       a stuck comparator (a probe that grows until a decision appears is
-       one route).
+     - Open. The self-timed StrongARM comparator gives 0.44 mV sigma over
+       six seeds at tt (largest 0.80 mV, comparator runs), but the
+       quadrature bench's own offset loop gives 2.42 to 2.45 mV as mean
+       plus three sigma at tt, ss and ff, above the 2 mV bound. The
+       controller should take a hold at both sides of a probe as a null
+       while still refusing a stuck comparator (a probe that grows until a
+       decision appears is one route).
      - ``azuq/model.py`` with the gains of the ``model`` bench at tt
        (``signoff sim`` run of 2026-12-22) and ``comparator_offset_v`` set
        to 0.5, 1, 2, 3, 5, 10, 20 and 30 mV. Listed as

@@ -161,6 +161,40 @@ run a corner, and about 4 CPU-minutes of each is the model bench's own fit.
      - 1584
      - 1664
 
+The runs of 2026-12-22 with the self-timed StrongARM comparator, the
+quadrature bench and the update divider's division gave the CPU in the
+next table (``signoff sim`` runs on the second machine, shared with up to
+eight other simulations, so with no probe figure of their own). The
+quadrature figures are from its first runs, with the comparator before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - ``loop`` (chain runs included)
+     - 2775 (405)
+     - 2696 (388)
+     - 2986 (421)
+   * - ``monitor`` (six seeds)
+     - 1046
+     - 1075
+     - 1045
+   * - ``quadrature`` (six seeds)
+     - 1186
+     - 1325
+     - 1143
+   * - ``model`` block fits, and the division run alone
+     - 194, 47
+     -
+     -
+   * - ``enable_timing`` with the gate latch fault
+     - 313
+     -
+     -
+
 1.4 CI time
 -----------
 

@@ -57,6 +57,9 @@ run's chain runs find).
 | Adjuster reach and mean step, range 3, 3.2 GHz input | 32.0 ps, 0.512 ps | 33.7 ps, 0.539 ps | 29.1 ps, 0.468 ps | 20 ps, 1 ps | chain, schematic |
 | Least trim margin over 3.2 and 6.4 GHz at 45% and 55% duty, range failures | 15.5 ps, 0 | 17.3 ps, 0 | 11.9 ps, 0 | 0 ps, 0 | chain, schematic |
 | Adjuster reversals over the code, both band ends | 0 | 1 | 4 | 0 (not met, listed) | chain, schematic |
+| Spacing error at the pins after trim, 6 mismatch seeds, 6.4 GHz input (before trim) | no figure, a seed stops the clock | 3.256 ps (4.801 ps) | no figure, a seed stops the clock | 2.5 ps (not met, listed) | quadrature, schematic |
+| Duty error at the pins after trim, same seeds (before trim) | no figure | 1.710% (3.594%) | no figure | 1.5% (not met, listed) | quadrature, schematic |
+| Comparator offset under mismatch, mean plus three sigma | 2.45 mV (5 seeds) | 2.43 mV | 2.42 mV (5 seeds) | | quadrature, schematic |
 | Monitor false and missed flags over 6 mismatch seeds | 0, 0 | 3, 5 | 0, 0 | 0, 0 (not met at ss, listed) | monitor, schematic |
 | Least input margin at the comparator over 6 seeds, mismatch statistic | 0.729 ps | -0.602 ps | 0.697 ps | | monitor, schematic |
 | Ladder tap residue at the first decision after a select change | 0.204 mV | 0.245 mV | 0.295 mV | | monitor, schematic |
@@ -68,7 +71,8 @@ run's chain runs find).
 | I-to-Q skew at s = 0 | -1.17 ps | -0.89 ps | -2.20 ps | | model bench, schematic |
 | XOR less XNOR gain at 3.2 GHz output | 9.15 mV/ps | 8.85 mV/ps | 9.54 mV/ps | | model bench, schematic |
 | Converter trim step at 3.2 GHz output | 0.286% | 0.354% | 0.250% | 0.3% budget | model bench, schematic |
-| Update divider division, I at 3.2 GHz | 32 | not run yet | not run yet | 32 | model bench, schematic |
+| Update divider division, I at 3.2 GHz | 32 | 32 | 32 | 32 | model bench, schematic |
+| Comparator offset, no mismatch | -0.25 mV | -0.25 mV | -0.25 mV | | model bench, schematic |
 | Controller cases failed, of cases run | 0 of 58 | no corner | no corner | 0, at least 6 | logic, Icarus |
 | Outputs unknown after reset | 0 | no corner | no corner | 0 | logic, Icarus |
 
@@ -76,8 +80,11 @@ The chain, monitor and model_check figures are from `signoff sim` runs of
 2026-12-22. The monitor and model_check runs used the present ladder with
 12.5 kohm at each tap. The loop and monitor figures, and the model figures at tt
 (3.91 us and 197 ns again), come from the StrongARM comparator with a
-clocked tail and a self-timed reset. The model_check figures and the model
-figures at ss and ff come from the comparator before it. The model_check settling run has the clock chain
+clocked tail and a self-timed reset. The model figures at ss and ff, the
+update divider division and the comparator offset come from the fits of
+the model_check runs of 2026-12-22 with that comparator, which are the
+model bench's own (3.91 us and 194 ns at ss, 3.91 us and 200 ns at ff).
+The model_check settling figures come from the comparator before it. The model_check settling run has the clock chain
 behavioural and fitted at the corner, the detector and comparator on
 transistors and the logic co-simulated; the comparison with a whole-transistor
 settling run is not built. The model bench figures are from runs of 2026-12-22 (`make model C=tt`),
