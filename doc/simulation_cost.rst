@@ -190,6 +190,10 @@ quadrature figures are from its first runs, with the comparator before.
      - 194, 47
      -
      -
+   * - ``model_check`` (settling run with behavioural clock chain)
+     - 1912
+     - 1896
+     - 1987
    * - ``enable_timing`` with the gate latch fault
      - 313
      -

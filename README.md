@@ -63,7 +63,7 @@ run's chain runs find).
 | Monitor false and missed flags over 6 mismatch seeds | 0, 0 | 3, 5 | 0, 0 | 0, 0 (not met at ss, listed) | monitor, schematic |
 | Least input margin at the comparator over 6 seeds, mismatch statistic | 0.729 ps | -0.602 ps | 0.697 ps | | monitor, schematic |
 | Ladder tap residue at the first decision after a select change | 0.204 mV | 0.245 mV | 0.295 mV | | monitor, schematic |
-| Model against settling run, 50 to 54% duty step at 6.4 GHz | 13.04% | 0% | 0% | 20% | model_check, settling run with behavioural clock chain |
+| Model against settling run, 50 to 54% duty step at 6.4 GHz | 0% | 0% | 0% | 20% | model_check, settling run with behavioural clock chain |
 | Lock held through a slow-gear frame before the step | held | held | held | held | model_check, settling run with behavioural clock chain |
 | Reset release to all four outputs enabled at 1.6 GHz output | 3.91 us | 3.91 us | 3.91 us | 8 us | model (model bench) |
 | Relock with stored codes, slower of 1.6 and 3.2 GHz output | 197 ns | 194 ns | 200 ns | 500 ns | model (model bench) |
@@ -84,7 +84,8 @@ clocked tail and a self-timed reset. The model figures at ss and ff, the
 update divider division and the comparator offset come from the fits of
 the model_check runs of 2026-12-22 with that comparator, which are the
 model bench's own (3.91 us and 194 ns at ss, 3.91 us and 200 ns at ff).
-The model_check settling figures come from the comparator before it. The model_check settling run has the clock chain
+The model_check settling figures come from the same runs. With the
+comparator before it, the settling error at tt was 13.04%. The model_check settling run has the clock chain
 behavioural and fitted at the corner, the detector and comparator on
 transistors and the logic co-simulated; the comparison with a whole-transistor
 settling run is not built. The model bench figures are from runs of 2026-12-22 (`make model C=tt`),
