@@ -209,6 +209,14 @@ machine during that run, and its rate probe gave 4.81, 5.17 and 8.09 us a
 device evaluation for 150, 300 and 500 devices. The three loop corners run
 side by side and set the wall time, at about 56 to 59 CPU-minutes each.
 
+The whole ``.ci/run`` on a fresh clone of commit 6a06eb5 (with the
+quadrature bench, the self-timed comparator and the gate latch fault),
+with an empty HOME, took 93.2 minutes of wall time on the same 8 cores and
+450.3 CPU-minutes of user time, and ended SIGNOFF OPEN. Six other
+simulations shared the machine for its first 35 minutes. Its rate probe
+gave 3.99, 4.60 and 4.28 us a device evaluation for 150, 300 and 500
+devices. The spec check took 5214 s and the fault check 327 s.
+
 The run was not repeated pinned to two cores. At this rate two cores would
 need at least the three loop corners two at a time, about two hours for the
 loop alone, so CI does not land within 120 minutes on a two-core machine of
