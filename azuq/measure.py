@@ -140,6 +140,30 @@ def _edges(time, value, threshold, hysteresis=0.0):
     return np.array(times, dtype=float), np.array(directions, dtype=int)
 
 
+def window_average(time, wave, start, stop):
+    """Mean of wave over [start, stop], trapezoidal, with the ends interpolated.
+
+    Over whole periods of a clock this equals the settled output of an RC
+    average fed by the same wave.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise WaveformError("time and wave must be 1-D arrays of equal length")
+    if not (np.isfinite(time).all() and np.isfinite(wave).all()):
+        raise WaveformError("NaN or infinity in the waveform")
+    if not stop > start:
+        raise WaveformError(f"empty window {start:.6e} to {stop:.6e} s")
+    if start < time[0] or stop > time[-1]:
+        raise WaveformError(f"window {start:.6e} to {stop:.6e} s outside the run "
+                            f"({time[0]:.6e} to {time[-1]:.6e} s)")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, wave)], wave[inside],
+                             [np.interp(stop, time, wave)]])
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 def crossings(time, value, threshold, direction="rise", hysteresis=0.0):
     """Times at which value crosses threshold in one direction."""
     sign = {"rise": 1, "fall": -1}.get(direction)

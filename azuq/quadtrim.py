@@ -6,34 +6,10 @@ import math
 
 import numpy as np
 
-from azuq.measure import WaveformError
+from azuq.measure import WaveformError, window_average
 
 S_MIN = -63
 S_MAX = 63
-
-
-def window_average(time, wave, start, stop):
-    """Mean of wave over [start, stop], trapezoidal, with the ends interpolated.
-
-    Over whole output periods this equals the settled output of an RC
-    average fed by the same wave.
-    """
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
-        raise WaveformError("time and wave must be 1-D arrays of equal length")
-    if not (np.isfinite(time).all() and np.isfinite(wave).all()):
-        raise WaveformError("NaN or infinity in the waveform")
-    if not stop > start:
-        raise WaveformError(f"empty window {start:.6e} to {stop:.6e} s")
-    if start < time[0] or stop > time[-1]:
-        raise WaveformError(f"window {start:.6e} to {stop:.6e} s outside the run "
-                            f"({time[0]:.6e} to {time[-1]:.6e} s)")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inside], [stop]])
-    values = np.concatenate([[np.interp(start, time, wave)], wave[inside],
-                             [np.interp(stop, time, wave)]])
-    return float(np.trapezoid(values, points) / (stop - start))
 
 
 def interpolate(points, code):

@@ -13,7 +13,7 @@ import numpy as np
 from azuq import deck, model
 from azuq.loopcheck import decode_code
 from azuq.measure import (WaveformError, check_waves, crossings, duty_cycles, quadrature,
-                           read_wrdata)
+                           read_wrdata, window_average)
 from azuq.ngspice import ERROR_LINE, NgspiceError, parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -355,17 +355,6 @@ def fit_deck(title, header, chain, notes, slots, vdd, step, data):
     ]) + "\n"
 
 
-def window_mean(time, wave, start, stop):
-    """Time average of wave over [start, stop], interpolated at both ends."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise WaveformError(f"window {start:.4g} to {stop:.4g} s is outside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    return float(np.trapezoid(np.interp(grid, time, wave), grid) / (stop - start))
-
-
 def edge_times(time, wave, vdd, start, stop):
     """Mean 20-80% rise and fall times of the edges inside [start, stop]."""
     low, high = 0.2 * vdd, 0.8 * vdd
@@ -406,7 +395,7 @@ def read_slot(waves, slot, chain, vdd):
     spacing = quadrature(rises["ph_i"], rises["ph_q"], rises["ph_ib"], rises["ph_qb"]).iq_error
     duties = tuple(float(np.mean(duty_cycles(rises[name], falls[name]))) for name in rises)
     input_duty = float(np.mean(duty_cycles(edges("clkin", "rise"), edges("clkin", "fall"))))
-    difference = window_mean(time, waves["x"], start, stop) - window_mean(time, waves["xb"], start, stop)
+    difference = window_average(time, waves["x"], start, stop) - window_average(time, waves["xb"], start, stop)
     phase_edges = np.mean([edge_times(time, waves[name], vdd, start, stop) for name in rises], axis=0)
     return SlotReading(slot, spacing, duties, difference, input_duty, tuple(phase_edges))
 

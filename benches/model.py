@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from azuq import deck, measure, model, ngspice, settling  # noqa: E402
-from azuq.measure import WaveformError  # noqa: E402
+from azuq.measure import WaveformError, window_average  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Operating points
@@ -224,18 +224,6 @@ def steady_from(rises, period, tolerance):
     if len(wrong) and wrong[-1] >= len(rises) - 2:
         raise BenchError("the last period is off, so the divider is not steady")
     return float(rises[wrong[-1] + 1] if len(wrong) else rises[0])
-
-
-def window_average(time, wave, start, stop):
-    """Time average of wave over [start, stop], interpolated at both ends."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise WaveformError(f"window {start:.4g} to {stop:.4g} s is outside the run")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    values = np.interp(grid, time, wave)
-    return float(np.trapezoid(values, grid) / (stop - start))
 
 
 def detector_gain(difference_plus, difference_minus, shift):

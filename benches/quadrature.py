@@ -284,17 +284,18 @@ def chain_run(setup, name, definitions, instances, slots):
              for phase, pin in PINS.items()}
     falls = {phase: measure.crossings(time, waves[f"v({pin})"], setup.vdd / 2, "fall", hysteresis)
              for phase, pin in PINS.items()}
+    toggles = {phase: measure.crossings(time, waves[f"v(ph_{phase})"], setup.vdd / 2, "rise",
+                                        hysteresis)
+               for phase in PHASES}
     readings = []
     for slot in slots:
-        averages = {phase: quadtrim.window_average(time, waves[f"v(ph_{phase})"],
-                                                   slot.start, slot.stop)
+        averages = {phase: measure.window_average(time, waves[f"v(ph_{phase})"],
+                                                  slot.start, slot.stop)
                     for phase in PHASES}
-        xor = (quadtrim.window_average(time, waves["v(x)"], slot.start, slot.stop)
-               - quadtrim.window_average(time, waves["v(xb)"], slot.start, slot.stop))
-        for phase in PHASES:
-            toggles = measure.crossings(time, waves[f"v(ph_{phase})"], setup.vdd / 2, "rise",
-                                        hysteresis)
-            if np.count_nonzero((toggles >= slot.start) & (toggles <= slot.stop)) < 2:
+        xor = (measure.window_average(time, waves["v(x)"], slot.start, slot.stop)
+               - measure.window_average(time, waves["v(xb)"], slot.start, slot.stop))
+        for phase, edges in toggles.items():
+            if np.count_nonzero((edges >= slot.start) & (edges <= slot.stop)) < 2:
                 raise QuadratureError(f"{name}: converter output {phase} stopped at s = "
                                       f"{slot.code}, trims {slot.trims}")
         inside = {phase: edges[(edges >= slot.start) & (edges <= slot.stop)]

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from azuq import deck, model, ngspice, settling
-from azuq.measure import WaveformError
+from azuq.measure import WaveformError, window_average
 from azuq.ngspice import NgspiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -158,16 +158,16 @@ def test_clock_source_steps_with_its_control():
     assert "rclock clock_source clkin 50" in text
 
 
-def test_window_mean_known_answer():
+def test_window_average_known_answer():
     time = np.array([0.0, 1.0, 1.0 + 1e-9, 2.0, 2.0 + 1e-9, 4.0])
     wave = np.array([1.0, 1.0, 0.0, 0.0, 1.0, 1.0])
-    assert settling.window_mean(time, wave, 0.0, 4.0) == pytest.approx(0.75, abs=1e-6)
-    assert settling.window_mean(time, wave, 0.5, 1.5) == pytest.approx(0.5, abs=1e-6)
+    assert window_average(time, wave, 0.0, 4.0) == pytest.approx(0.75, abs=1e-6)
+    assert window_average(time, wave, 0.5, 1.5) == pytest.approx(0.5, abs=1e-6)
 
 
-def test_window_mean_outside_the_run_fails():
+def test_window_average_outside_the_run_fails():
     with pytest.raises(WaveformError):
-        settling.window_mean([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+        window_average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
 
 
 def trapezoid_clock(rise, fall, period, count, high_fraction=0.5):
