@@ -19,20 +19,20 @@
 * the XOR side 16 to 29 mV against the ladder tap. Right after the firing
 * kick it nearly cancels it. done holds fire low until clk rises.
 Nc1p  ck1   clk   vdd vdd pmos_lvt l=20n nfin=1    $ kit inverter
-Nc1n  ck1   clk   vss vss nmos_lvt l=20n nfin=1
+Nc1n  ck1   clk   vss vss nmos_lvt l=20n nfin=1    $ kit inverter
 Nc2p1 ck2   ck1   vdd vdd pmos_lvt l=20n nfin=4    $ NAND: ck2 = !(ck1 & doneb)
-Nc2p2 ck2   doneb vdd vdd pmos_lvt l=20n nfin=4
-Nc2n1 ck2   ck1   c2  vss nmos_lvt l=20n nfin=4
-Nc2n2 c2    doneb vss vss nmos_lvt l=20n nfin=4
+Nc2p2 ck2   doneb vdd vdd pmos_lvt l=20n nfin=4    $ drives the 16-fin fire driver
+Nc2n1 ck2   ck1   c2  vss nmos_lvt l=20n nfin=4    $ stack of two, as wide as the pull-ups
+Nc2n2 c2    doneb vss vss nmos_lvt l=20n nfin=4    $ stack of two, as wide as the pull-ups
 Nc3p  fire  ck2   vdd vdd pmos_lvt l=20n nfin=16   $ 16 fins: tail and precharge gates in about 10 ps
-Nc3n  fire  ck2   vss vss nmos_lvt l=20n nfin=16
+Nc3n  fire  ck2   vss vss nmos_lvt l=20n nfin=16   $ as the pull-up, fire falls in about 10 ps
 
 Nd1p1 d1    set   vdd vdd pmos_lvt l=20n nfin=2    $ NOR3: doneb = !(set | reset | done)
-Nd1p2 d2    reset d1  vdd pmos_lvt l=20n nfin=2
-Nd1p3 doneb done  d2  vdd pmos_lvt l=20n nfin=2
-Nd1n1 doneb set   vss vss nmos_lvt l=20n nfin=1
-Nd1n2 doneb reset vss vss nmos_lvt l=20n nfin=1
-Nd1n3 doneb done  vss vss nmos_lvt l=20n nfin=1
+Nd1p2 d2    reset d1  vdd pmos_lvt l=20n nfin=2    $ series stack of three, 2 fins each
+Nd1p3 doneb done  d2  vdd pmos_lvt l=20n nfin=2    $ series stack of three, 2 fins each
+Nd1n1 doneb set   vss vss nmos_lvt l=20n nfin=1    $ kit size, one of three in parallel
+Nd1n2 doneb reset vss vss nmos_lvt l=20n nfin=1    $ kit size, one of three in parallel
+Nd1n3 doneb done  vss vss nmos_lvt l=20n nfin=1    $ kit size, one of three in parallel
 Nd2p1 d3    clk   vdd vdd pmos_lvt l=20n nfin=2    $ NOR: done = !(clk | doneb)
 Nd2p2 done  doneb d3  vdd pmos_lvt l=20n nfin=2
 Nd2n1 done  clk   vss vss nmos_lvt l=20n nfin=1

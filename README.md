@@ -84,7 +84,7 @@ clocked tail and a self-timed reset. The model figures at ss and ff, the
 update divider division and the comparator offset come from the fits of
 the model_check runs of 2026-12-22 with that comparator, which are the
 model bench's own (3.91 us and 194 ns at ss, 3.91 us and 200 ns at ff).
-The model_check settling figures come from the same runs. With the
+The quadrature figures come from `signoff sim` quadrature runs of 2026-12-22 over six mismatch seeds with the same comparator, at 6.4 GHz input with 10 fF on each pin. The model_check settling figures come from the same runs as the model figures. With the
 comparator before it, the settling error at tt was 13.04%. The model_check settling run has the clock chain
 behavioural and fitted at the corner, the detector and comparator on
 transistors and the logic co-simulated; the comparison with a whole-transistor
