@@ -145,7 +145,9 @@ make test
 | `make loop C=tt` | the whole generator on transistors with the controller co-simulated, from 3 to 4 LSB off lock, 16 update cycles |
 | `make test` | installs the Python packages pinned in `pyproject.toml`, then runs the measurement, model, ngspice and logic tests (pytest, cocotb on Icarus) |
 | `make signoff` | `signoff run signoff/azuq.toml`, as CI runs it |
-| `make acquire`, `model`, `logic`, `flow`, `wireload`, `datasheet` | not built yet; each exits non-zero |
+| `make model C=ss` | the model bench at one corner: block fits, start-up and relock from the fitted model |
+| `make logic` | the controller's cocotb cases closed around the model fitted at tt, and the Icarus reset test |
+| `make acquire`, `flow`, `wireload`, `datasheet` | not built yet; each exits non-zero |
 
 ## Registers
 
