@@ -74,6 +74,7 @@ COMPARATOR_RESET = 5e-9
 COMPARATOR_EVALUATE = 1e-9
 FORCE = 3e-3                    # input difference that sets the previous decision
 OFFSET_LEVELS = (-1.0e-3, -0.5e-3, 0.0, 0.5e-3, 1.0e-3)
+RAMP_LEVELS = tuple(step * 2e-3 for step in range(-16, 17))   # -32 to +32 mV
 
 # averages
 AVERAGE_WINDOW = 10e-9          # one update cycle at 100 MHz
@@ -294,9 +295,28 @@ def first_turn(levels, decisions):
     return pair[0], pair[1]
 
 
-def offset_sequence(force=FORCE, levels=OFFSET_LEVELS):
+def offset_sequence(force=FORCE, levels=OFFSET_LEVELS, centre=0.0):
     """Input differences of the search: up from a low decision, then down from a high one."""
-    return [-force, *levels, force, *levels[::-1], -force]
+    levels = [centre + level for level in levels]
+    return [centre - force, *levels, centre + force, *levels[::-1], centre - force]
+
+
+def find_offset(decide):
+    """Offset, decision memory and resolution, through decide(levels) -> decisions.
+
+    The fine search reaches +-1 mV. Where it finds no turn, a 2 mV ramp from
+    -32 to +32 mV brackets the threshold first, and the fine search is
+    repeated around the middle of that bracket.
+    """
+    sequence = offset_sequence()
+    try:
+        return comparator_thresholds(sequence, decide(sequence))
+    except BenchError as error:
+        print(f"comparator threshold outside +-1 mV ({error}), ramp from "
+              f"{RAMP_LEVELS[0] * 1e3:.0f} to {RAMP_LEVELS[-1] * 1e3:.0f} mV")
+    low, high = first_turn(RAMP_LEVELS, decide(list(RAMP_LEVELS)))
+    sequence = offset_sequence(centre=(low + high) / 2)
+    return comparator_thresholds(sequence, decide(sequence))
 
 
 def comparator_thresholds(sequence, decisions):
@@ -598,7 +618,7 @@ def detector_run(setup, label):
     return detector_gain(difference["p"], difference["m"], DETECTOR_SHIFT)
 
 
-def comparator_decisions(setup, levels):
+def comparator_decisions(setup, levels, name="comparator"):
     """Decision (True for high) at each input difference, one clock cycle each.
 
     The inputs come from sources through 100 ohm in place of the mux, so the
@@ -621,7 +641,7 @@ def comparator_decisions(setup, levels):
         "xdut clk inp inn out vdd 0 comparator",
         "cload out 0 1f",
     ])
-    waves = setup.run("comparator", "model: comparator threshold search", body,
+    waves = setup.run(name, "model: comparator threshold search", body,
                       ["clk", "out"], len(levels) * period)
     time = waves["time"]
     fires = measure.crossings(time, waves["clk"], setup.vdd / 2, "fall")
@@ -632,11 +652,16 @@ def comparator_decisions(setup, levels):
 
 
 def comparator_offset(setup):
-    sequence = offset_sequence()
-    decisions = comparator_decisions(setup, sequence)
-    print("comparator decisions: " + "  ".join(f"{level * 1e3:+.2f} mV {int(decision)}"
-                                               for level, decision in zip(sequence, decisions)))
-    return comparator_thresholds(sequence, decisions)
+    runs = []
+
+    def decide(levels):
+        runs.append(levels)
+        decisions = comparator_decisions(setup, levels, f"comparator_{len(runs)}")
+        print("comparator decisions: " + "  ".join(f"{level * 1e3:+.2f} mV {int(decision)}"
+                                                   for level, decision in zip(levels, decisions)))
+        return decisions
+
+    return find_offset(decide)
 
 
 def average_tau(setup, select, label):

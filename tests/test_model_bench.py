@@ -291,6 +291,30 @@ def test_comparator_thresholds_resolution_is_the_wider_bracket():
     assert bench.comparator_thresholds(sequence, wide_after_high)[2] == pytest.approx(2.0e-3)
 
 
+@pytest.mark.parametrize("offset, memory, runs", [
+    (0.3e-3, 0.2e-3, 1), (-0.6e-3, 0.0, 1),
+    (14.7e-3, 0.3e-3, 3), (-9.2e-3, 0.0, 3), (-30.5e-3, 0.4e-3, 3)])
+def test_find_offset_ramps_only_beyond_the_fine_search(offset, memory, runs):
+    comparator = Comparator(offset, memory)
+    calls = []
+
+    def decide(levels):
+        calls.append(list(levels))
+        return comparator(levels)
+
+    found, remembered, resolution = bench.find_offset(decide)
+    assert len(calls) == runs
+    assert resolution == pytest.approx(0.25e-3)
+    assert abs(found - offset) <= resolution
+    assert abs(remembered - memory) <= resolution
+
+
+@pytest.mark.parametrize("offset", [40e-3, -40e-3])
+def test_find_offset_beyond_the_ramp_fails(offset):
+    with pytest.raises(bench.BenchError):
+        bench.find_offset(Comparator(offset, 0.0))
+
+
 def test_comparator_thresholds_missing_decision_fails():
     sequence = bench.offset_sequence()
     with pytest.raises(WaveformError):
