@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from azuq.measure import WaveformError, _merge, _sorted_edges
+from azuq.measure import WaveformError, _edges, _merge, _sorted_edges
 
 
 @dataclass
@@ -93,3 +93,92 @@ def summary(results):
         f"least_pulse_ns = {worst.least_time * 1e9:.4f}",
         f"least_pulse_phase = {results.index(worst)}",
     ]
+
+
+# =============================================================================
+# Runts
+# =============================================================================
+
+def runt_count(time, wave, low, high):
+    """Excursions past one logic level that turn back before the other.
+
+    A whole edge passes both low and high, so each extra pair of crossings of
+    either level is one runt. The levels are read with a band of a tenth of
+    their spacing against noise.
+    """
+    if not high > low:
+        raise WaveformError(f"high level {high} must be above low level {low}")
+    band = 0.1 * (high - low)
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.ndim != 1 or np.isnan(wave).any():
+        raise WaveformError("time and wave must be 1-D arrays of equal length without NaN")
+
+    # An edge cut off by either end of the record crosses one level alone, so
+    # the record is trimmed to samples outside the levels.
+    settled = np.flatnonzero((wave < low - band) | (wave > high + band))
+    if len(settled) == 0:
+        raise WaveformError("the wave never settles at either level")
+    time, wave = time[settled[0]:settled[-1] + 1], wave[settled[0]:settled[-1] + 1]
+
+    whole, _ = _edges(time, wave, (low + high) / 2, high - low)
+    at_low, _ = _edges(time, wave, low, band)
+    at_high, _ = _edges(time, wave, high, band)
+    extra = (len(at_low) - len(whole)) + (len(at_high) - len(whole))
+    if extra < 0:
+        raise WaveformError("fewer level crossings than whole edges")
+    return extra // 2
+
+
+# =============================================================================
+# Slots and gate transitions
+# =============================================================================
+
+def lag(edges, reference, spacing):
+    """Circular mean of the output edges' delay after the reference, modulo spacing."""
+    edges = _sorted_edges(edges, "output")
+    reference = _sorted_edges(reference, "reference")
+    if not spacing > 0:
+        raise WaveformError(f"spacing must be positive, not {spacing}")
+    if len(edges) == 0 or len(reference) == 0:
+        raise WaveformError("no edges to take a lag from")
+    index = np.clip(np.searchsorted(reference, edges, side="right") - 1, 0, len(reference) - 1)
+    angle = 2 * np.pi * (edges - reference[index]) / spacing
+    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return float((mean % (2 * np.pi)) * spacing / (2 * np.pi))
+
+
+def slot_counts(times, slots, start, stop):
+    """Output edges in each slot (centre +- half the slot spacing) inside [start, stop)."""
+    slots = _sorted_edges(slots, "slot")
+    inside = slots[(slots >= start) & (slots < stop)]
+    if len(inside) == 0:
+        raise WaveformError(f"no slot inside {start}..{stop}")
+    half = np.min(np.diff(slots)) / 2 if len(slots) > 1 else np.inf
+    counts = np.array([np.count_nonzero((times >= centre - half) & (times < centre + half))
+                       for centre in inside])
+    return counts
+
+
+def transition_errors(rises, falls, slots, start, stop, opening):
+    """Missing and extra edges while a gate opens or closes in [start, stop).
+
+    The gate's latency is not known within the window, so any count of edges
+    is allowed so long as they fill whole slots, one edge each, in one run
+    that reaches stop (opening) or starts at start (closing). A closing
+    window must leave the output low.
+    """
+    times, directions = _merge(rises, falls)
+    counts = slot_counts(times, slots, start, stop)
+    errors = int(np.sum(np.maximum(counts - 1, 0)))
+    filled = np.flatnonzero(counts > 0)
+    if len(filled):
+        if opening:
+            errors += int(np.count_nonzero(counts[filled[0]:] == 0))
+        else:
+            errors += int(np.count_nonzero(counts[:filled[-1] + 1] == 0))
+    if not opening:
+        before = directions[times < stop]
+        if len(before) and before[-1] == 1:
+            errors += 1
+    return errors

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from azuq.glitchcheck import (edge_errors, ideal_edge_count, phase_glitches, summary,
-                              worst_phase)
+from azuq.glitchcheck import (edge_errors, ideal_edge_count, lag, phase_glitches, runt_count,
+                              slot_counts, summary, transition_errors, worst_phase)
 from azuq.measure import WaveformError
 
 PS = 1e-12
@@ -137,3 +137,117 @@ def test_worst_phase_either_order(order):
 def test_worst_of_nothing_fails():
     with pytest.raises(WaveformError):
         worst_phase([])
+
+
+# =============================================================================
+# Runts
+# =============================================================================
+
+VDD = 0.7
+
+
+def square(cycles, bumps=(), dips=()):
+    """A 0.7 V clock sampled every 1 ps, with half-height bumps and dips added."""
+    time = np.arange(0.0, cycles * T, PS)
+    wave = np.where((time % T) < T / 2, VDD, 0.0)
+    for at in bumps:
+        wave[(time >= at) & (time < at + 20 * PS)] = 0.4 * VDD
+    for at in dips:
+        wave[(time >= at) & (time < at + 20 * PS)] = 0.6 * VDD
+    return time, wave
+
+
+def test_clean_clock_has_no_runt():
+    assert runt_count(*square(6), 0.2 * VDD, 0.8 * VDD) == 0
+
+
+def test_low_and_high_runts_counted():
+    # bumps in the low half, dips in the high half
+    time, wave = square(6, bumps=[T * 0.7, T * 2.7], dips=[T * 4.2])
+    assert runt_count(time, wave, 0.2 * VDD, 0.8 * VDD) == 3
+
+
+def test_record_cut_inside_an_edge_is_no_runt():
+    time, wave = square(6)
+    wave = np.interp(time, time, np.convolve(wave, np.ones(15) / 15, mode="same"))
+    cut = (time > T / 2 - 3 * PS) & (time < 5 * T + 3 * PS)
+    assert runt_count(time[cut], wave[cut], 0.2 * VDD, 0.8 * VDD) == 0
+
+
+def test_garbled_wave_fails():
+    time, wave = square(4)
+    wave[10] = np.nan
+    with pytest.raises(WaveformError):
+        runt_count(time, wave, 0.2 * VDD, 0.8 * VDD)
+    with pytest.raises(WaveformError):
+        runt_count(time, wave[:-1], 0.2 * VDD, 0.8 * VDD)
+    with pytest.raises(WaveformError):
+        runt_count(*square(4), 0.8 * VDD, 0.2 * VDD)
+
+
+# =============================================================================
+# Slots and gate transitions
+# =============================================================================
+
+def test_lag_found_and_wraps():
+    rises, falls = clean(6)
+    times = np.sort(np.concatenate([rises, falls]))
+    assert lag(times + 30 * PS, reference(7), TI) == pytest.approx(30 * PS, abs=1e-15)
+    assert lag(times + TI - 2 * PS, reference(7), TI) == pytest.approx(TI - 2 * PS, abs=1e-15)
+
+
+def test_lag_of_nothing_fails():
+    with pytest.raises(WaveformError):
+        lag([], reference(4), TI)
+
+
+def slots(cycles):
+    return reference(cycles) + 30 * PS
+
+
+def delayed(cycles):
+    rises, falls = clean(cycles)
+    return rises + 30 * PS, falls + 30 * PS
+
+
+def test_slot_counts_one_each():
+    rises, falls = delayed(6)
+    times = np.sort(np.concatenate([rises, falls]))
+    assert list(slot_counts(times, slots(6), 0.0, 6 * T)) == [1] * 12
+
+
+def test_opening_with_whole_pulses_is_clean():
+    rises, falls = delayed(8)
+    keep = rises > 3 * T
+    rises, falls = rises[keep], falls[keep]
+    assert transition_errors(rises, falls, slots(8), 0.0, 8 * T, opening=True) == 0
+
+
+def test_opening_with_a_gap_counts_it():
+    rises, falls = delayed(8)
+    keep = rises > 3 * T
+    rises, falls = rises[keep], falls[keep]
+    rises, falls = np.delete(rises, 1), np.delete(falls, 1)
+    assert transition_errors(rises, falls, slots(8), 0.0, 8 * T, opening=True) == 2
+
+
+def test_closing_left_high_counts_one():
+    rises, falls = delayed(8)
+    rises, falls = rises[rises < 4 * T], falls[falls < 3 * T]
+    assert transition_errors(rises, falls, slots(8), 0.0, 8 * T, opening=False) == 1
+
+
+def test_closing_clean_and_doubled_edge():
+    rises, falls = delayed(8)
+    rises, falls = rises[rises < 4 * T], falls[falls < 4 * T]
+    assert transition_errors(rises, falls, slots(8), 0.0, 8 * T, opening=False) == 0
+    # a bounce after one rising edge puts three edges in its slot
+    falls2 = np.sort(np.append(falls, rises[1] + 10 * PS))
+    rises2 = np.sort(np.append(rises, rises[1] + 20 * PS))
+    assert transition_errors(rises2, falls2, slots(8), 0.0, 8 * T, opening=False) == 2
+
+
+def test_no_slot_in_window_fails():
+    rises, falls = delayed(4)
+    with pytest.raises(WaveformError):
+        transition_errors(rises, falls, slots(4), 10 * T, 11 * T, opening=True)
