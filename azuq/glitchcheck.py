@@ -182,3 +182,23 @@ def transition_errors(rises, falls, slots, start, stop, opening):
         if len(before) and before[-1] == 1:
             errors += 1
     return errors
+
+
+def least_pulse(edges_by_phase, start, stop, period):
+    """Shortest pulse starting in [start, stop) over all phases, as (fraction, time, phase).
+
+    edges_by_phase maps a phase name to its (rises, falls).
+    """
+    best = (np.inf, np.nan, "")
+    for phase, (rises, falls) in edges_by_phase.items():
+        times, _ = _merge(rises, falls)
+        widths = np.diff(times)
+        inside = np.flatnonzero((times[:-1] >= start) & (times[:-1] < stop))
+        if len(inside) == 0:
+            raise WaveformError(f"{phase}: no pulse starts in {start}..{stop}")
+        index = inside[np.argmin(widths[inside])]
+        if widths[index] / period < best[0]:
+            best = (float(widths[index] / period), float(times[index]), phase)
+    if not best[2]:
+        raise WaveformError("no phase to take a pulse from")
+    return best

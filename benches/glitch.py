@@ -324,20 +324,8 @@ def phase_result(phase, time, wave, plan, reference, vdd):
 
 def least_by_section(plan, edges_by_phase):
     """Shortest pulse of each section over all phases, as (fraction, time, phase)."""
-    found = {}
-    for name, start, stop in plan.sections:
-        best = (math.inf, math.nan, "")
-        for phase, (rises, falls) in edges_by_phase.items():
-            times = np.sort(np.concatenate([rises, falls]))
-            widths = np.diff(times)
-            inside = (times[:-1] >= start) & (times[:-1] < stop)
-            if not inside.any():
-                raise GlitchError(f"no {phase} pulse in the {name} section")
-            index = np.flatnonzero(inside)[np.argmin(widths[inside])]
-            if widths[index] / PERIOD < best[0]:
-                best = (widths[index] / PERIOD, times[index], phase)
-        found[name] = best
-    return found
+    return {name: glitchcheck.least_pulse(edges_by_phase, start, stop, PERIOD)
+            for name, start, stop in plan.sections}
 
 
 def step_before(plan, moment):

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from azuq.glitchcheck import (edge_errors, ideal_edge_count, lag, phase_glitches, runt_count,
-                              slot_counts, summary, transition_errors, worst_phase)
+from azuq.glitchcheck import (edge_errors, ideal_edge_count, lag, least_pulse, phase_glitches,
+                              runt_count, slot_counts, summary, transition_errors, worst_phase)
 from azuq.measure import WaveformError
 
 PS = 1e-12
@@ -251,3 +251,26 @@ def test_no_slot_in_window_fails():
     rises, falls = delayed(4)
     with pytest.raises(WaveformError):
         transition_errors(rises, falls, slots(4), 10 * T, 11 * T, opening=True)
+
+
+@pytest.mark.parametrize("order", [("i", "qb"), ("qb", "i")])
+def test_least_pulse_either_order(order):
+    found = {"i": narrowed(0.45), "qb": narrowed(0.38)}
+    edges = {phase: found[phase] for phase in order}
+    fraction, moment, phase = least_pulse(edges, 0.0, 6 * T, T)
+    assert phase == "qb"
+    assert fraction == pytest.approx(0.38, abs=1e-9)
+    assert moment == pytest.approx(T)
+
+
+def test_least_pulse_outside_window_ignored():
+    edges = {"i": narrowed(0.30)}
+    fraction, _, _ = least_pulse(edges, 2 * T, 6 * T, T)
+    assert fraction == pytest.approx(0.5, abs=1e-9)
+
+
+def test_least_pulse_of_empty_window_fails():
+    with pytest.raises(WaveformError):
+        least_pulse({"i": clean(4)}, 10 * T, 11 * T, T)
+    with pytest.raises(WaveformError):
+        least_pulse({}, 0.0, T, T)
