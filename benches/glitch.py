@@ -60,10 +60,10 @@ TRIM_LEVELS  = 16
 TRIM_SPACING = 1.375 * PERIOD
 
 # The enables toggle together every 5.382 periods, so the edges land over
-# the whole phase cycle, and the run ends enabled. An enable edge cannot reach a pin within one period
-# (two flip-flops on I come first) and has reached it 4.5 periods later
-# (1.9 to 2.8 periods at tt, enable_timing bench). The edge count between
-# those times is judged by transition_errors.
+# the whole phase cycle, and the run ends enabled. An enable edge cannot
+# reach a pin within one period (two flip-flops on I come first) and has
+# reached it 4.5 periods later (1.9 to 2.8 periods at tt, enable_timing
+# bench). The edge count between those times is judged by transition_errors.
 ENABLE_TOGGLES = 8
 ENABLE_SPACING = 5.382 * PERIOD
 LATENCY        = (1.0 * PERIOD, 4.5 * PERIOD)
@@ -107,7 +107,7 @@ def schedule():
     read_low = (CHECK_START, time)
     read_high = None
     wait = 0.0
-    for index, code in enumerate(codes[1:], start=1):
+    for code in codes[1:]:
         slot = chain.Slot(code, RANGE)
         slot.change = time + wait
         settle, slot.kind = chain.transition(slots[-1], slot)
