@@ -160,6 +160,20 @@ def slot_counts(times, slots, start, stop):
     return counts
 
 
+def slot_errors(rises, falls, slots, windows):
+    """Missing and extra edges slot by slot over windows (start, stop, enabled).
+
+    Unlike edge_errors, a swallowed edge cannot hide behind an extra one
+    elsewhere in the same window.
+    """
+    times, _ = _merge(rises, falls)
+    total = 0
+    for start, stop, enabled in windows:
+        counts = slot_counts(times, slots, start, stop)
+        total += int(np.sum(np.abs(counts - 1))) if enabled else int(np.sum(counts))
+    return total
+
+
 def transition_errors(rises, falls, slots, start, stop, opening):
     """Missing and extra edges while a gate opens or closes in [start, stop).
 

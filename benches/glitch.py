@@ -295,11 +295,12 @@ def gate_windows(plan, slots):
 class PhaseResult:
     glitches: glitchcheck.PhaseGlitches
     runts: int
+    settled_errors: int
     transition_errors: int
 
     @property
     def edge_errors(self):
-        return self.glitches.edge_errors + self.transition_errors
+        return self.settled_errors + self.transition_errors
 
 
 def phase_result(phase, time, wave, plan, reference, vdd):
@@ -315,11 +316,12 @@ def phase_result(phase, time, wave, plan, reference, vdd):
 
     settled, moving = gate_windows(plan, slots)
     glitches = glitchcheck.phase_glitches(phase, rises, falls, PERIOD, slots, settled, FRACTION)
+    slot_errors = glitchcheck.slot_errors(rises, falls, slots, settled)
     moved = sum(glitchcheck.transition_errors(rises, falls, slots, start, stop, opening)
                 for start, stop, opening in moving)
     checked = time >= CHECK_START
     runts = glitchcheck.runt_count(time[checked], wave[checked], 0.2 * vdd, 0.8 * vdd)
-    return PhaseResult(glitches, runts, moved), rises, falls
+    return PhaseResult(glitches, runts, slot_errors, moved), rises, falls
 
 
 def least_by_section(plan, edges_by_phase):
@@ -391,7 +393,7 @@ def main():
         rises, falls = edges[phase]
         found = result.glitches
         print(f"{phase:>5} {len(rises) + len(falls):6d} {found.short_pulses:5d} {result.runts:5d} "
-              f"{found.edge_errors:7d} {result.transition_errors:6d} "
+              f"{result.settled_errors:7d} {result.transition_errors:6d} "
               f"{100 * found.least_fraction:7.2f} {found.least_time * 1e9:9.4f}")
     for name, (fraction, moment, phase) in least_by_section(plan, edges).items():
         line = f"least pulse in the {name} section: {100 * fraction:.2f}% on {phase} at {moment * 1e9:.4f} ns"

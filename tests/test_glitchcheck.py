@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from azuq.glitchcheck import (edge_errors, ideal_edge_count, lag, least_pulse, phase_glitches,
-                              runt_count, slot_counts, summary, transition_errors, worst_phase)
+                              runt_count, slot_counts, slot_errors, summary, transition_errors,
+                              worst_phase)
 from azuq.measure import WaveformError
 
 PS = 1e-12
@@ -274,3 +275,23 @@ def test_least_pulse_of_empty_window_fails():
         least_pulse({"i": clean(4)}, 10 * T, 11 * T, T)
     with pytest.raises(WaveformError):
         least_pulse({}, 0.0, T, T)
+
+
+def test_slot_errors_clean_and_disabled():
+    rises, falls = delayed(8)
+    windows = [(0.0, 4 * T, True), (4 * T, 8 * T, False)]
+    windows = [(start - TI / 2 + 30 * PS, stop - TI / 2 + 30 * PS, enabled)
+               for start, stop, enabled in windows]
+    assert slot_errors(rises[rises < 4 * T], falls[falls < 4 * T], slots(9), windows) == 0
+    assert slot_errors(rises, falls, slots(9), windows) == 8
+
+
+def test_slot_errors_see_a_swallowed_pulse_made_up_elsewhere():
+    rises, falls = delayed(8)
+    # cycle 2 swallowed, an extra pulse inside the high half of cycle 5
+    rises, falls = np.delete(rises, 2), np.delete(falls, 2)
+    rises = np.sort(np.append(rises, 5 * T + 30 * PS + 0.3 * T))
+    falls = np.sort(np.append(falls, 5 * T + 30 * PS + 0.2 * T))
+    window = [(-TI / 2 + 30 * PS, 8 * T - TI / 2 + 30 * PS, True)]
+    assert edge_errors(rises, falls, reference(8) + 30 * PS, window) == 0
+    assert slot_errors(rises, falls, slots(9), window) == 4
