@@ -29,6 +29,7 @@ S_MIN         = -63
 TRIM_MID      = 8
 TRIM_MAX      = 15
 VOTE_LIMIT    = 8
+SEARCH_SPAN   = 8
 CROSS_START   = 1
 REACH_PRODUCT = 3283
 REACH_PS      = 22.1
@@ -559,8 +560,12 @@ class SequencerState:
     moved_up: bool = False
     moved_down: bool = False
     moved_probe: bool = False
-    hold_last: bool = False
-    probe_up: bool = True
+    searching: bool = False
+    search_up: bool = True
+    search_distance: int = 0
+    above_found: bool = False
+    hold_bottom: int = 0
+    hold_top: int = 0
     frame_pair: int = 0
     frame_count: int = 0
     monitor_high: bool = True
@@ -791,8 +796,14 @@ class Sequencer:
         new.moved_up = False
         new.moved_down = False
         new.moved_probe = False
-        new.hold_last = False
-        new.probe_up = True
+        new.searching = False
+
+    @staticmethod
+    def search_move(new, target, up):
+        new.s = target
+        new.moved_up = up
+        new.moved_down = not up
+        new.moved_probe = True
 
     # Calibration
 
@@ -942,9 +953,19 @@ class Sequencer:
         duty_down = pair_duty and vote_duty_next == -VOTE_LIMIT
         monitor_flag = pair_monitor and (too_high if old.sel == SEL_HIGH else too_low)
 
+        # dead-zone search: up through the holds to a too-high pair, then down
+        # from below them to a too-low pair, locking in the middle of the holds
+        search_pair = pair_quad and old.fast_gear and not old.locked
+        search_start = search_pair and not old.searching and hold and not settled
+        search_end = (old.search_distance == SEARCH_SPAN
+                      or old.s == (S_MAX if old.search_up else S_MIN))
+        bracket = search_pair and old.searching and not old.search_up and too_low and old.above_found
+        turn_down = search_pair and old.searching and old.search_up and (too_high or (hold and search_end))
+        restart = search_pair and old.searching and not old.search_up and hold and search_end
+        hold_middle = (old.hold_bottom + old.hold_top) // 2
+
         # lock rules
-        lock_gain = pair_quad and not old.locked and (reversal or settled)
-        probe = pair_quad and old.fast_gear and not old.locked and not lock_gain and hold and old.hold_last
+        lock_gain = pair_quad and not old.locked and (bracket if old.searching else reversal or settled)
         lock_drop = old.locked and (monitor_flag
                                     or (pair_quad and old.fast_gear and third_way)
                                     or (slow_up and old.slow_last_up)
@@ -961,16 +982,38 @@ class Sequencer:
             new.prev_up = too_low
             new.prev_down = too_high
             new.prev_repeat = same_way
-            new.hold_last = hold and not probe
 
-        # moves of the code
-        if probe:
-            new.s = step_s(old.s, old.probe_up, not old.probe_up)
-            new.probe_up = not old.probe_up
-            new.moved_up = old.probe_up
-            new.moved_down = not old.probe_up
-            new.moved_probe = True
+        # moves of the code, dead-zone search first
+        if search_start:
+            new.searching = True
+            new.search_up = True
+            new.search_distance = 1
+            new.above_found = False
+            new.hold_bottom = old.s
+            new.hold_top = old.s
+            self.search_move(new, step_s(old.s, True, False), True)
+        elif bracket:
+            new.s = hold_middle
+        elif turn_down:
+            new.search_up = False
+            new.search_distance = 1
+            new.above_found = too_high
+            if hold:
+                new.hold_top = old.s
+            self.search_move(new, step_s(old.hold_bottom, False, True), False)
+        elif restart:
+            new.searching = False
+            self.search_move(new, hold_middle, True)
+        elif search_pair and old.searching and hold:
+            new.search_distance = old.search_distance + 1
+            if old.search_up:
+                new.hold_top = old.s
+            else:
+                new.hold_bottom = old.s
+            self.search_move(new, step_s(old.s, old.search_up, not old.search_up), old.search_up)
         elif pair_quad and old.fast_gear:
+            # a decision that closes no bracket ends the search
+            new.searching = False
             new.s = step_s(old.s, too_low, too_high)
             if not hold:
                 new.moved_up = too_low

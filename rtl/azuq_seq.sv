@@ -64,6 +64,10 @@ module azuq_seq #(
     localparam logic [4:0] VOTE_UP   = 5'b01000;
     localparam logic [4:0] VOTE_DOWN = 5'b11000;
 
+    // Holds are searched for up to 8 codes each side of where they began, a
+    // dead zone of about 7 LSB at range 3.
+    localparam logic [3:0] SEARCH_SPAN = 4'd8;
+
     // A range reaches when its 63 codes cover 22.1 ps. The vhi and vlo
     // crossings lie 0.0576 T_out / 2 apart and T_out = 40 ns / F, so with N
     // codes between them that is N x F <= 63 x 0.0288 x 40000 / 22.1 = 3283.98.
@@ -146,8 +150,12 @@ module azuq_seq #(
     logic        moved_up;
     logic        moved_down;
     logic        moved_probe;
-    logic        hold_last;
-    logic        probe_up;
+    logic        searching;
+    logic        search_up;
+    logic [3:0]  search_distance;
+    logic        above_found;
+    logic [6:0]  hold_bottom;
+    logic [6:0]  hold_top;
     logic [1:0]  frame_pair;
     logic [1:0]  frame_count;
     logic        monitor_high;
@@ -318,7 +326,15 @@ module azuq_seq #(
     logic       hold;
     logic       reversal;
     logic       settled;
-    logic       probe;
+    logic       search_pair;
+    logic       search_start;
+    logic       search_end;
+    logic       bracket;
+    logic       turn_down;
+    logic       restart;
+    logic [6:0] hold_middle;
+
+    assign hold_middle = 7'(($signed({hold_bottom[6], hold_bottom}) + $signed({hold_top[6], hold_top})) >>> 1);
     logic [1:0] duty_index;
     logic [4:0] vote_s_next;
     logic [4:0] vote_duty_next;
@@ -361,12 +377,19 @@ module azuq_seq #(
         duty_down      = pair_duty && vote_duty_next == VOTE_DOWN;
         monitor_flag   = pair_monitor && (sel == SEL_HIGH ? too_high : too_low);
 
-        lock_gain      = pair_quad && !locked && (reversal || settled);
-
         // A code inside the comparator's dead zone gives holds from the
-        // start, so a second hold in a row moves the code one LSB, in
-        // alternate directions, to draw a decision.
-        probe          = pair_quad && fast_gear && !locked && !lock_gain && hold && hold_last;
+        // start. The search walks up through the holds to a too-high pair,
+        // then down from below them to a too-low pair, and locks in the
+        // middle of the holds. A stuck comparator gives no decision on
+        // either side, so the walk turns at its span and starts again.
+        search_pair    = pair_quad && fast_gear && !locked;
+        search_start   = search_pair && !searching && hold && !settled;
+        search_end     = (search_distance == SEARCH_SPAN) || (s == (search_up ? S_MAX : S_MIN));
+        bracket        = search_pair && searching && !search_up && too_low && above_found;
+        turn_down      = search_pair && searching && search_up && (too_high || (hold && search_end));
+        restart        = search_pair && searching && !search_up && hold && search_end;
+
+        lock_gain      = pair_quad && !locked && (searching ? bracket : (reversal || settled));
 
         // A detector whose reading lags the last step by a fraction of an
         // LSB dithers over three codes when the null sits near a code, so
@@ -389,13 +412,20 @@ module azuq_seq #(
     // Sequencer
     // -------------------------------------------------------------------------
 
-    // Null evidence and probes start afresh
+    // Null evidence and the search start afresh
     task automatic clear_moves();
         moved_up    <= 1'b0;
         moved_down  <= 1'b0;
         moved_probe <= 1'b0;
-        hold_last   <= 1'b0;
-        probe_up    <= 1'b1;
+        searching   <= 1'b0;
+    endtask
+
+    // One search move, marked as a probe so its hold is no evidence
+    task automatic search_move(input logic [6:0] target, input logic up);
+        s           <= target;
+        moved_up    <= up;
+        moved_down  <= !up;
+        moved_probe <= 1'b1;
     endtask
 
     // Entry into tracking, after calibration or at a tracking start
@@ -443,8 +473,12 @@ module azuq_seq #(
             moved_up          <= 1'b0;
             moved_down        <= 1'b0;
             moved_probe       <= 1'b0;
-            hold_last         <= 1'b0;
-            probe_up          <= 1'b1;
+            searching         <= 1'b0;
+            search_up         <= 1'b1;
+            search_distance   <= 4'd0;
+            above_found       <= 1'b0;
+            hold_bottom       <= 7'd0;
+            hold_top          <= 7'd0;
             frame_pair        <= 2'd0;
             frame_count       <= 2'd0;
             monitor_high      <= 1'b1;
@@ -668,18 +702,40 @@ module azuq_seq #(
                             prev_up     <= too_low;
                             prev_down   <= too_high;
                             prev_repeat <= same_way;
-                            hold_last   <= hold && !probe;
                         end
 
-                        // Moves of the code
-                        if (probe) begin
-                            s           <= step_s(s, probe_up, !probe_up);
-                            probe_up    <= !probe_up;
-                            moved_up    <= probe_up;
-                            moved_down  <= !probe_up;
-                            moved_probe <= 1'b1;
+                        // Moves of the code, dead-zone search first
+                        if (search_start) begin
+                            searching       <= 1'b1;
+                            search_up       <= 1'b1;
+                            search_distance <= 4'd1;
+                            above_found     <= 1'b0;
+                            hold_bottom     <= s;
+                            hold_top        <= s;
+                            search_move(step_s(s, 1'b1, 1'b0), 1'b1);
+                        end else if (bracket) begin
+                            s <= hold_middle;
+                        end else if (turn_down) begin
+                            search_up       <= 1'b0;
+                            search_distance <= 4'd1;
+                            above_found     <= too_high;
+                            if (hold)
+                                hold_top <= s;
+                            search_move(step_s(hold_bottom, 1'b0, 1'b1), 1'b0);
+                        end else if (restart) begin
+                            searching <= 1'b0;
+                            search_move(hold_middle, 1'b1);
+                        end else if (search_pair && searching && hold) begin
+                            search_distance <= search_distance + 4'd1;
+                            if (search_up)
+                                hold_top <= s;
+                            else
+                                hold_bottom <= s;
+                            search_move(step_s(s, search_up, !search_up), search_up);
                         end else if (pair_quad && fast_gear) begin
-                            s <= step_s(s, too_low, too_high);
+                            // A decision that closes no bracket ends the search
+                            searching <= 1'b0;
+                            s         <= step_s(s, too_low, too_high);
                             if (!hold) begin
                                 moved_up    <= too_low;
                                 moved_down  <= too_high;

@@ -183,8 +183,31 @@ def test_dead_comparator_never_locks_from_a_preset(level):
     assert not any(record.locked for record in records)
     assert all(record.fast_gear for record in records)
 
-    # probes move the code one LSB and back
-    assert {record.s for record in records} == {6, 7}
+    # The search walks 8 codes up, 8 down from below the start, and restarts
+    # from the middle of the holds, with no decision to stop it.
+    walk = [6 + step for step in range(9)] + [6 - step for step in range(1, 9)]
+    assert [record.s for record in records[1:71:2]] == walk + walk + [6]
+
+
+@pytest.mark.parametrize("offset_mv, null, codes, middle", [
+    (2, 9.7, [10, 11, 9], 10),
+    (5, 9.7, [10, 11, 9, 8], 9),
+    (5, 10.0, [10, 11, 12, 9, 8], 10),
+    (5, 10.4, [10, 11, 12, 9], 10),
+    (10, 10.0, [10, 11, 12, 13, 9, 8, 7], 10),
+])
+def test_dead_zone_start_locks_in_the_middle_of_the_holds(offset_mv, null, codes, middle):
+    # A 5 mV offset hides 1.08 LSB either side of the null at 9.07 mV/ps and
+    # 0.51 ps a code. From 10 with the null at 10.0, 10 and 11 hold and 12
+    # reads too high, then 9 holds and 8 reads too low, so lock is taken on
+    # the fifth pair with s in the middle of 9 to 11.
+    gains = tt_gains(6.4e9, skew_ps=-null * 0.51, comparator_offset_v=offset_mv * 1e-3)
+    controller = Controller(Plant(gains, pin_code(10), 3), Settings(reset_s=10, preset_valid=True))
+    records = run_edges(controller, 40)
+    locked_at = next(index for index, record in enumerate(records) if record.locked) + 1
+    assert locked_at == 2 + 2 * len(codes)
+    assert [record.s for record in records[1:locked_at + 1:2]] == codes + [middle]
+    assert abs(middle - null) <= 0.7
 
 
 @pytest.mark.parametrize("level", [0, 1])
@@ -251,6 +274,16 @@ def test_relock_time(input_hz):
     relock = relock_time(gains)
     assert 7 * period + 3 * 10e-9 + fixed < relock <= 8 * period + 4 * 10e-9 + fixed, f"{relock * 1e9:.1f} ns"
 
+
+
+def test_relock_time_with_a_dead_zone():
+    # The null sits at 2.20. With 5 mV of offset, 2 and 3 hold, 4 reads too
+    # high and 1 too low, so relock from the stored 2 takes four pairs where
+    # a 0.4 mV offset takes two (too low at 2, too high at 3).
+    narrow = relock_time(tt_gains(3.2e9))
+    wide = relock_time(tt_gains(3.2e9, comparator_offset_v=5e-3))
+    assert wide - narrow == pytest.approx(4 * 20e-9, abs=1e-12)
+    assert wide < 500e-9
 
 def test_duty_step_in_the_fast_gear():
     # 4% of 156.25 ps moves the null 12.25 LSB down, from 2.20 to -10.06, and

@@ -2,6 +2,8 @@
 # test_model_match.py: controller RTL against the Python model, edge by edge
 # =============================================================================
 
+from dataclasses import replace
+
 import cocotb
 from cocotb.triggers import Timer
 
@@ -127,6 +129,24 @@ async def preset_load_in_forced_fast_gear(dut):
     controller.run(write_s + 1e-12)
     controller.write_presets(-20, 2, (9, 7, 5, 3))
     controller.write_control(preset_valid=True, gear_force=GEAR_FAST)
+    compare(dut, bench, controller)
+
+
+@cocotb.test()
+async def relock_inside_a_dead_zone(dut):
+    # 5 mV hides 1.08 LSB either side of the null, so first lock after
+    # calibration and relock after a loss both search through the holds.
+    plant_gains = replace(gains(6.4e9), comparator_offset_v=5e-3)
+    bench = Bench(dut, Plant(plant_gains))
+    await bench.start(round(plant_gains.update_period_s * 1e12))
+    await bench.cycles(400)
+    stop_s, return_s = await bench.stop_and_return(LOSS_PERIODS)
+    await bench.cycles(60)
+    assert bench.rows[-1][3] and bench.rows[-1][7] == 0xF, "the RTL did not relock"
+
+    controller = model_for(bench, Plant(plant_gains))
+    controller.stop_input(stop_s)
+    controller.start_input(return_s)
     compare(dut, bench, controller)
 
 

@@ -14,6 +14,12 @@ from azuq_model import (wait_for, AnalogPath, ADJUSTER_STEP_PS, signed_code, rea
 PRESET_S = 6
 NULL_S = 9.7
 
+# Offsets are given as the dead zone that they make with the tt fits of the
+# model bench at 1.6 GHz output (4.52 mV/ps, 0.477 ps a code at range 3).
+DETECTOR_MV_PER_PS = 4.52
+FITTED_STEP_PS = 0.477
+SEARCH_SPAN = 8
+
 
 def preset_path():
     return AnalogPath(spacing_error_ps=-NULL_S * ADJUSTER_STEP_PS[3])
@@ -79,15 +85,19 @@ async def never_locks(dut, level):
     path = StuckPath(level)
     update = await start(dut, path)
     codes = []
-    while update.rising_edges < 40:
+    while update.rising_edges < 80:
         await RisingEdge(dut.upd_clk)
         await ReadOnly()
         codes.append(signed_code(int(dut.code.value)))
         assert int(dut.locked.value) == 0, f"lock with cmp stuck at {level}, codes {codes}"
         assert int(dut.fast_gear.value) == 1, f"slow gear with cmp stuck at {level}"
-    # probes move the code one LSB and back
-    assert set(codes) <= {PRESET_S, PRESET_S + 1}, f"codes {sorted(set(codes))} with cmp stuck"
-    assert PRESET_S + 1 in codes, "no probe step with cmp stuck"
+
+    # The search covers its span on both sides and starts again
+    span = set(range(PRESET_S - SEARCH_SPAN, PRESET_S + SEARCH_SPAN + 1))
+    assert set(codes) == span, f"codes {sorted(set(codes))} with cmp stuck"
+    bottom = codes.index(PRESET_S - SEARCH_SPAN)
+    after = [code for code in codes[bottom:] if code != PRESET_S - SEARCH_SPAN]
+    assert after and after[0] == PRESET_S, f"no restart from the start code, codes {codes}"
 
 
 @cocotb.test()
@@ -116,6 +126,46 @@ async def dead_zone_start_locks_after_a_probe(dut):
     assert PRESET_S + 1 in codes, f"locked without a probe, codes {codes}"
     assert abs(signed_code(int(dut.code.value)) - PRESET_S) <= 1
     dut._log.info("locked after %d update cycles, codes %s", update.rising_edges, codes)
+
+
+def dead_zone_path(offset_mv, null):
+    half_width = offset_mv / DETECTOR_MV_PER_PS / FITTED_STEP_PS
+    return AnalogPath(spacing_error_ps=-null * ADJUSTER_STEP_PS[3],
+                      offset_ps=half_width * ADJUSTER_STEP_PS[3]), half_width
+
+
+async def dead_zone_locks(dut, offset_mv, null):
+    # Started on the lock code, every pair holds until the search has seen a
+    # too-high pair above the holds and a too-low pair below them.
+    path, half_width = dead_zone_path(offset_mv, null)
+    update = await start(dut, path)
+    codes = []
+    while int(dut.locked.value) == 0:
+        await RisingEdge(dut.upd_clk)
+        await ReadOnly()
+        codes.append(signed_code(int(dut.code.value)))
+        assert update.rising_edges <= 40, f"no lock within 40 update cycles, codes {codes}"
+    s = signed_code(int(dut.code.value))
+    assert max(codes) > null + half_width, f"no code above the dead zone, codes {codes}"
+    assert min(codes) < null - half_width, f"no code below the dead zone, codes {codes}"
+    assert abs(s - null) <= 1, f"locked at s = {s}, null {null}, codes {codes}"
+    dut._log.info("%g mV: locked after %d update cycles at s = %d, codes %s",
+                  offset_mv, update.rising_edges, s, codes)
+
+
+@cocotb.test()
+async def dead_zone_of_2_mv_locks(dut):
+    await dead_zone_locks(dut, 2.0, PRESET_S + 0.2)
+
+
+@cocotb.test()
+async def dead_zone_of_3_mv_locks(dut):
+    await dead_zone_locks(dut, 3.0, PRESET_S - 0.4)
+
+
+@cocotb.test()
+async def dead_zone_of_5_mv_locks(dut):
+    await dead_zone_locks(dut, 5.0, PRESET_S)
 
 # -----------------------------------------------------------------------------
 # Phase-aligned clocks
@@ -154,8 +204,8 @@ async def aligned_clocks_never_lose(dut):
 # -----------------------------------------------------------------------------
 
 
-async def loss_and_return(dut, stop_level):
-    path = preset_path()
+async def loss_and_return(dut, stop_level, path=None):
+    path = path or preset_path()
     update = await lock_and_open(dut, path)
 
     update.stop_level = stop_level
@@ -208,6 +258,13 @@ async def loss_with_clock_stopped_high(dut):
 @cocotb.test()
 async def loss_with_clock_stopped_low(dut):
     await loss_and_return(dut, 0)
+
+
+@cocotb.test()
+async def loss_inside_a_dead_zone(dut):
+    # The stored code sits inside a 5 mV dead zone, so relock needs the search
+    path, _ = dead_zone_path(5.0, PRESET_S)
+    await loss_and_return(dut, 1, path)
 
 # -----------------------------------------------------------------------------
 # Slow gear exits
