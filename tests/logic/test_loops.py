@@ -12,7 +12,7 @@ import cocotb
 from cocotb.triggers import RisingEdge, ReadOnly, Timer, ValueChange
 
 from azuq.model import (Gains, Plant, FRAME_CYCLES, LOCK_DWELL, LOSS_DWELL_S, S_MAX, S_MIN,
-                        TRACK, TRIM_MID, settling_time, signed_code)
+                        SEARCH_SPAN, TRACK, TRIM_MID, settling_time, signed_code)
 from azuq_model import bus_read, bus_write, CONTROL, PRESET_S, PRESET_RANGE, PRESET_TRIM
 from plant_drive import Bench, StuckPlant, sample, typed_gains
 
@@ -30,6 +30,7 @@ CLOSED_CYCLES   = 200           # update cycles checked after a failed calibrati
 STUCK_CYCLES    = 40
 STUCK_RESET_RUN = 600           # update cycles, past the longest calibration
 PRESET_OFFSET   = 3.7           # LSB above the null
+DEAD_ZONE_V     = 5e-3          # comparator offset of the dead-zone relock
 
 PARK_LIMIT_S    = 100e-9
 REOPEN_LIMIT_S  = 500e-9
@@ -308,10 +309,18 @@ async def duty_step_tracking(dut):
 # -----------------------------------------------------------------------------
 
 
-async def loss_and_return(dut, output_hz, level):
+async def loss_and_return(dut, output_hz, level, offset_v=None):
     gains = load_gains(output_hz)
+    if offset_v is not None:
+        gains = dataclasses.replace(gains, comparator_offset_v=offset_v)
     bench = await start(dut, gains)
-    await calibrate(bench)
+
+    # The adjuster search reads a hold as not too high, so with a dead zone
+    # calibration can end anywhere inside it, beyond 1 LSB of the null.
+    if offset_v is None:
+        await calibrate(bench)
+    else:
+        await wait_row(bench, lambda row: row.cal_done and not row.cal_fail, CAL_LIMIT, "cal_done")
     await open_and_lock(bench)
     await bench.cycles(LOCK_DWELL)
     await ReadOnly()
@@ -350,9 +359,15 @@ async def loss_and_return(dut, output_hz, level):
     early = [change for change in watch.between("en", return_s, lock_s) if change[1] != 0]
     assert not early, f"an enable rose before the lock: {early}"
 
+    # Inside a dead zone the search locks in the middle of the holds, which
+    # can lie more than one code from a stored code at their edge.
     s_stored = signed_code(stored["code"])
     s_locked = signed_code(watch.value_at("code", lock_s))
-    assert abs(s_locked - s_stored) <= 1, f"relocked at s = {s_locked}, stored {s_stored}"
+    if offset_v is None:
+        assert abs(s_locked - s_stored) <= 1, f"relocked at s = {s_locked}, stored {s_stored}"
+    else:
+        null = gains.null_s(held.range_code)
+        assert abs(s_locked - null) <= 1, f"relocked at s = {s_locked}, null {null:.2f}"
     for name in controls[1:]:
         assert watch.value_at(name, lock_s) == stored[name], f"{name} changed before the relock"
 
@@ -382,6 +397,11 @@ async def loss_stopped_high_at_1g6_output(dut):
 @cocotb.test()
 async def loss_stopped_low_at_1g6_output(dut):
     await loss_and_return(dut, OUTPUT_1G6, 0)
+
+
+@cocotb.test()
+async def loss_inside_a_dead_zone_at_1g6_output(dut):
+    await loss_and_return(dut, OUTPUT_1G6, 0, DEAD_ZONE_V)
 
 # -----------------------------------------------------------------------------
 # Stuck comparator
@@ -413,7 +433,8 @@ async def stuck_from_preset(dut, level):
     rows = bench.rows[first:]
     assert not any(row.locked for row in rows), f"locked with the comparator stuck at {level}"
     codes = [row.s for row in rows]
-    assert all(abs(s - preset) <= 1 for s in codes), f"codes {codes} moved from the preset {preset}"
+    assert min(codes) == preset - SEARCH_SPAN and max(codes) == preset + SEARCH_SPAN, \
+        f"codes {codes} do not cover the search span around the preset {preset}"
     dut._log.info("stuck at %d from s = %d (%.2f LSB above the null): codes %d to %d over %d "
                   "update cycles, never locked", level, preset, preset - null, min(codes),
                   max(codes), len(rows))
