@@ -171,9 +171,18 @@ tracking alone.
 Lock is asserted only on evidence of a null, which is a decision pair
 against the last code step or a hold right after a step that the decisions
 asked for. A comparator stuck at either level gives only holds, and never
-locks. A code that starts inside the comparator's dead zone is moved one
-LSB after two holds in a row, in alternate directions, until a decision
-shows.
+locks.
+
+A comparator offset turns into a dead zone of holds around the null,
+because the chopped pair disagrees there. A code that starts inside it, as
+a preset or a stored code at relock can, gives a hold with no step before
+it, and the fast gear then searches the holds. The code walks up one LSB a
+pair to the first too-high pair, jumps to the code below the holds, and
+walks down to the first too-low pair. Lock is then asserted with s in the
+middle of the holds, within one LSB of the null whatever the offset. The
+walk turns after 8 codes on each side and starts again from the middle, so
+a stuck comparator moves the code at most 8 LSB and never locks. Any other
+decision ends the search, and the fast gear steps on it as usual.
 
 ## Sign-off
 
