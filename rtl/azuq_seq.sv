@@ -64,8 +64,8 @@ module azuq_seq #(
     localparam logic [4:0] VOTE_UP   = 5'b01000;
     localparam logic [4:0] VOTE_DOWN = 5'b11000;
 
-    // Holds are searched for up to 8 codes each side of where they began, a
-    // dead zone of about 7 LSB at range 3.
+    // The dead-zone search turns 8 codes from where it began on each side,
+    // so it brackets up to 8 codes of holds from any code among them.
     localparam logic [3:0] SEARCH_SPAN = 4'd8;
 
     // A range reaches when its 63 codes cover 22.1 ps. The vhi and vlo
@@ -333,8 +333,6 @@ module azuq_seq #(
     logic       turn_down;
     logic       restart;
     logic [6:0] hold_middle;
-
-    assign hold_middle = 7'(($signed({hold_bottom[6], hold_bottom}) + $signed({hold_top[6], hold_top})) >>> 1);
     logic [1:0] duty_index;
     logic [4:0] vote_s_next;
     logic [4:0] vote_duty_next;
@@ -347,6 +345,8 @@ module azuq_seq #(
     logic       lock_drop;
     logic       locked_next;
     logic       fast_next;
+
+    assign hold_middle = 7'(($signed({hold_bottom[6], hold_bottom}) + $signed({hold_top[6], hold_top})) >>> 1);
 
     always_comb begin
         pair_quad      = fast_gear || frame_pair < 2'd2;
