@@ -106,7 +106,10 @@ The table lists the findings of the first reading, R1 to R10.
      - moderate
      - Make-before-break bank drivers with slow turn-off ramps (but see
        case S2 below).
-     - ``bank_carry`` bench (see S2). The glitch bench is not built yet.
+     - ``bank_carry`` bench (see S2). The ``glitch`` bench steps every
+       adjacent code of range 3 both ways at 6.4 GHz input and finds no
+       pulse under 40%, least 45.27% at ss after the 31 to 32 carry
+       (``signoff sim`` runs of 2026-12-23, schematic).
    * - R10
      - If the decision is registered an edge late, a pair takes three cycles
        and lock from 4 LSB needs 21 cycles.
@@ -316,7 +319,15 @@ Icarus, run on 2026-12-22.
        zero on the same runs (a diagnostic outside the bench), I-to-Q
        stayed within 0.52 ps while Q-to-Ib and Ib-to-Qb reached 2.63 ps at
        tt and 3.21 ps at ff, and the seed statistic was 4.00 and 4.92 ps,
-       so L8 alone still fails row 2. The converter is not resized yet.
+       so L8 alone still fails row 2. On the trial netlist of L14, the
+       converter's line drivers and squarers at 8 fins (capacitors of 14
+       to 112 fins, trim reach kept) cut the rising-edge sigma of
+       ``Nan1`` from 0.37 to 0.18 ps per 5 mV at tt, and the quadrature
+       bench gave 3.699, 2.687 and 4.592 ps at tt, ss and ff with every
+       seed running (runs of 2026-12-23). The worst seeds reach 2.12,
+       1.81 and 2.82 ps on the Ib side, more than the converter sigma
+       left, so sizing alone does not meet row 2. A trim of the Ib and
+       Qb rising edges is an architecture change and is not made.
      - ``quadrature`` bench, ``signoff sim`` runs of 2026-12-22 over 6
        seeds, schematic. Listed in ``signoff/pending``
        (``quadrature_error``, ``duty_cycle``).
@@ -338,7 +349,12 @@ Icarus, run on 2026-12-22.
        3.2 GHz output, 40.1% of the period against 40%.
      - serious
      - Open. The second attempt is not made yet.
-     - ``bank_carry`` bench, row ``review_bank_carry``, listed.
+     - ``bank_carry`` bench, row ``review_bank_carry``, listed. At 6.4 GHz
+       input, where calibration takes range 3, the ``glitch`` bench gives
+       least pulses of 45.82%, 45.27% and 46.52% at tt, ss and ff at the
+       d5 carries, each carry made at one clock phase (runs of
+       2026-12-23). The 40.1% estimate above is for range 0 at 3.2 GHz
+       input, which calibration does not pick there.
    * - L11
      - A select change connects a 50 kohm ladder tap to about 37 fF still
        holding the last average, so about 11% of the step remains at the
@@ -357,8 +373,8 @@ Icarus, run on 2026-12-22.
 -----------------------------------------
 
 L13 came from the model bench's tt gains run through the model with a
-comparator offset added, as chopping turns it into a dead zone, and L14
-from the quadrature bench. The table gives the cases.
+comparator offset added, as chopping turns it into a dead zone, L14
+from the quadrature bench and L15 from the glitch bench. The table gives the cases.
 
 .. list-table::
    :header-rows: 1
@@ -397,6 +413,27 @@ from the quadrature bench. The table gives the cases.
        inverter of the adjuster rises only to 0.22 V, so ckp stays low and
        the divider never toggles.
      - serious
-     - Open. Lower the squaring trip point or raise the balun swing.
+     - Open. The cause is the bias as much as the inverter. Seed 3's
+       mirror draws alone drop vbn from 0.398 to 0.349 V at tt, because
+       5 mV on one 8-fin mirror device moves the reference current by
+       18% (23% at ff), and the squaring inverter trips at 0.364 V in a
+       DC sweep, below the balun's mid-swing. A bias with four times the
+       fins and a quarter of ``Rgm``, with the squaring inverters on rvt
+       and slvt (trip point 0.43 to 0.44 V), ran every seed at tt, ss
+       and ff in the quadrature bench (runs of 2026-12-23 on a trial
+       netlist), with the least ckp/ckn window gap at ff down to
+       0.80 ps. The chain, loop, model_check and glitch benches were not
+       run on that netlist, so it is not taken yet.
      - ``quadrature`` bench, ``failed_seeds``, ``signoff sim`` runs of
        2026-12-22 (seed 3 at tt and ff). The chain bench runs no mismatch.
+   * - L15
+     - With the gate enable bit of CONTROL set, the gates stay open through
+       a recalibration, because calibration clears only the automatic
+       enable. The range search then writes code jumps that reach the pins,
+       and one jump of 124 codes gave a 38.47% pulse on I at tt.
+     - moderate
+     - Open. Calibration should hold the gates shut whatever the register
+       says, or write the code in single steps while they are open.
+     - A shortened ``glitch`` trial of 2026-12-23 (six code steps, one of
+       them the 124-code jump). No row covers it; listed as
+       ``review_recal_gate_enable``.

@@ -78,6 +78,50 @@ Loop bench timed out in CI
    at a 2 ps largest step, the chain runs read several codes each, and the
    time-out allows for that machine.
 
+Last enabled window of the glitch bench empty
+   The first short trial of the glitch bench stopped 5.382 periods after
+   the last enable toggle. The gate's transition window takes 4.5 of those
+   periods, so the last settled window held no output slot and the window
+   check failed. The run now goes on two periods longer.
+
+Edge count blind to a swallowed edge
+   A count of edges over a window compares totals, so a missing pulse and
+   an extra one in the same window cancel. The glitch bench counts edges
+   slot by slot, one input period each shifted by the phase's own delay,
+   and a test holds that case.
+
+Model rows out of reach of an update divider slip
+   A circuit fault for the start-up and relock rows was first sought in
+   the update divider. Six one-net slips on its second stage either
+   stalled it, which the model bench refuses as no division, or left a
+   division of 16 or 32, because a TSPC stage cannot divide by more than
+   two through one wrong net. Above a division of 64 the update period at
+   1.6 GHz output exceeds the loss detector's four reference cycles, so
+   the outputs park and the model reaches no start-up. At 64 the model
+   gives 7.27 us and 356 ns, both passing. The fault was aimed at the
+   comparator's offset instead, which the relock time follows.
+
+Comparator offset search too narrow
+   The model bench searched the comparator threshold over +-1 mV, below
+   the 2.4 mV that the quadrature bench gives as mean plus three sigma,
+   and stopped the bench on any offset beyond it. Where the fine search
+   finds no turn, a 2 mV ramp from -32 to +32 mV now brackets the
+   threshold and the fine search is repeated around it.
+
+Two runs no shorter than the whole loop
+   The specification's two runs for the closed loop (a settling run with
+   fitted stand-ins and ten update cycles on transistors in lock) were
+   built and locked at every corner, but took 2716 to 2792 CPU s a corner
+   against 2696 to 2986 s for the whole loop. The controller has no
+   preset lock state, so the run on transistors still needs the 8 ns
+   start-up and 11.5 update cycles. The whole loop was kept in CI.
+
+Slot end past the printed stop time
+   In that two-run bench the last slot's end, computed in floating point,
+   lay just past the stop time that the deck prints to six digits, so the
+   window average refused it. Slot ends are rounded as the deck prints
+   them.
+
 1.2 Clock path
 --------------
 
@@ -211,6 +255,18 @@ Clock stopped under mismatch at 6.4 GHz
 
 1.3 Bias and update clock
 -------------------------
+
+Clock stop under mismatch
+   The constant-gm bias used 8-fin mirrors and a 2-fin reference device,
+   so 5 mV on one mirror device moved the reference current by 18% at tt
+   and 23% at ff. One mismatch seed lost 38% of the balun current, bn
+   bottomed at 0.325 V, and the adjuster's squaring inverter, which trips
+   at 0.364 V rather than at the balun's mid-swing, left ckp stopped at
+   6.4 GHz input. A bias at four times the fins with a quarter of Rgm, and
+   the squaring inverters on rvt and slvt (trip point 0.43 to 0.44 V), ran
+   every seed on a trial netlist. Scaling the core without the start-up
+   devices sent one mismatched operating point to NaN, so those scale
+   too. The trial is not taken yet (design review, case L14).
 
 Bias current moving with the supply
    A core built from the 20 nm contract devices moved Iref by about 25% per

@@ -199,6 +199,38 @@ quadrature figures are from its first runs, with the comparator before.
      -
      -
 
+The runs of 2026-12-23 gave the CPU in the next table (``signoff sim``
+runs on the second machine, shared with up to twelve other simulations;
+a rate probe taken beside them gave 4.3 to 5.0 us a device evaluation).
+The glitch bench is one transient of 101.55 ns (60,248 time points at a
+2 ps largest step), of which the code sweep takes 72 ns, the trim steps
+13 ns and the enable toggles 16 ns. The two-run loop and the quadrature
+runs on the trial netlist of case L14 are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - ``glitch`` (ngspice alone)
+     - 1073
+     - 1030
+     - 1096
+   * - Two-run loop: chain runs, run in lock, stand-in fits, settling run
+     - 456, 1869, 52, 415
+     - 472, 1773, 51, 420
+     - 474, 1837, 59, 403
+   * - ``quadrature`` on the trial netlist of case L14 (six seeds)
+     - 1376
+     - 1355
+     - 1434
+   * - ``model`` with a divider stage slip (division 16)
+     - 279
+     -
+     -
+
 1.4 CI time
 -----------
 
