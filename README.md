@@ -198,6 +198,15 @@ to the specification. Only a last line of `SIGNOFF PASS` is a sign-off.
 targets that are not met or not built yet, each with its reason. A row in
 that list is still run and printed.
 
+Three planted faults, each a patch in `tests/faults/` that sign-off
+applies to a copy, must each fail a row.
+
+| Fault | Slip | Row that fails |
+|---|---|---|
+| `lock_on_holds` | the controller counts holds toward lock, as before case L1 | `logic_failures` |
+| `gate_latch_phase` | the gate's enable latch is clocked on the wrong phase | `review_enable_runts` |
+| `latch_flavour` | one PMOS of the comparator latch is super-low threshold, an offset of 7 to 9 mV | `relock_time` (517 ns at tt, 554 ns at ss in `signoff sim` model runs of 2026-12-23 with the patch) |
+
 ## Layout of the repository
 
 | Path | Contents |
