@@ -348,7 +348,17 @@ Icarus, run on 2026-12-22.
        ss and ff. At ss a 30.8 ps excursion leaves a 125.4 ps pulse at
        3.2 GHz output, 40.1% of the period against 40%.
      - serious
-     - Open. The second attempt is not made yet.
+     - Open after a third attempt. Each side's bank word, select
+       included, was written by static master-slave flip-flops on that
+       side's own rising clock edge, on a trial netlist. The carry
+       excursion was 1.625, 15.286 and 1.47 ps at tt, ss and ff. At ss a
+       code step lands in the flip-flops' sampling window at one of the
+       eight phases and one cycle carries a mixed word. The flip-flops
+       also doubled the falling-edge shift (7.2 ps at tt), cut the 45%
+       window gap to 1.675 ps at tt, and lost the operating point of the
+       adjuster sweep at ff, so they were not taken. Loading the bank
+       only when two successive samples agree, or launching the code at
+       a phase fixed against ckp and ckn, are the routes left.
      - ``bank_carry`` bench, row ``review_bank_carry``, listed. At 6.4 GHz
        input, where calibration takes range 3, the ``glitch`` bench gives
        least pulses of 45.82%, 45.27% and 46.52% at tt, ss and ff at the

@@ -221,6 +221,20 @@ Pulsed bank latches not monotonic at ss
    not the reversals. The latches were taken out and the make-before-break
    drivers restored, so the carry case stays open.
 
+Flopped bank words capture a mixed word at ss
+   Static flip-flops on each side's rising edge, written as a third
+   attempt at the bank carry, load the whole bank while the starved node
+   rests and left 0.015 ps at range 3 at tt and ff. At ss one of the
+   bank_carry bench's eight code phases lands in the sampling window, and
+   bits 0 to 4 rising and bit 5 falling reach the flip-flops at different
+   times, so one cycle carries a mixed word (15.3 ps). The update clock
+   lags the I rise by 172, 215.5 and 150 ps at tt, ss and ff, so at
+   6.4 GHz no fixed sample edge clears both sides at every corner. The
+   adjuster sweep at ff lost its operating point at s = -8, and the
+   falling-edge shift doubled to 7.2 ps at tt. The flip-flops were not
+   taken, and the carry case stays open with the make-before-break
+   drivers.
+
 Adjuster sweep timing start-up crossings at ss
    The sweep took the second I rise, which at ss is still a start-up
    crossing of the divider that no code moves. It now takes the third, and
