@@ -406,17 +406,21 @@ from the quadrature bench and L15 from the glitch bench. The table gives the cas
        comparator's offset under mismatch was -103 to +162 mV (quadrature
        bench, six seeds).
      - serious
-     - Open. The self-timed StrongARM comparator gives 0.44 mV sigma over
-       six seeds at tt (largest 0.80 mV, comparator runs), but the
-       quadrature bench's own offset loop gives 2.42 to 2.45 mV as mean
-       plus three sigma at tt, ss and ff, above the 2 mV bound. The
-       controller should take a hold at both sides of a probe as a null
-       while still refusing a stuck comparator (a probe that grows until a
-       decision appears is one route).
-     - ``azuq/model.py`` with the gains of the ``model`` bench at tt
-       (``signoff sim`` run of 2026-12-22) and ``comparator_offset_v`` set
-       to 0.5, 1, 2, 3, 5, 10, 20 and 30 mV. Listed as
-       ``review_lock_dead_zone``.
+     - Fixed. A code inside the dead zone gives a hold with no step before
+       it, and the fast gear then searches the holds: up one LSB a pair to
+       the first too-high pair, then down from below the holds to the first
+       too-low pair, and lock with s in the middle of the holds. The walk
+       turns after 8 codes each side, so a stuck comparator moves the code
+       at most 8 LSB and never locks. The self-timed StrongARM's offset
+       under mismatch is 2.42 to 2.45 mV as mean plus three sigma
+       (quadrature bench).
+     - Logic cases with 2, 3 and 5 mV dead zones, relock inside one, and
+       the stuck comparator at each level. ``azuq/model.py`` with the
+       ``model`` bench's tt gains of 2026-12-22 gives relock in 277, 357
+       and 597 ns at 2, 5 and 10 mV of offset, and no lock from 19 mV.
+       ``loop`` bench, ``signoff sim`` runs of 2026-12-23 with the new
+       rule: lock in update cycle 12 at tt, ss and ff, residual 0.299,
+       0.611 and 0.397 ps.
    * - L14
      - For one of six mismatch seeds at tt and ff, at 6.4 GHz input, the
        balun's bn output bottoms at 0.365 V and the ckp-side squaring
