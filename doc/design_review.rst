@@ -226,11 +226,11 @@ Icarus, run on 2026-12-22.
      - serious
      - Lock needs evidence of a null: a decision pair against the last
        code step, or a hold right after a step that the decisions asked
-       for. A code inside the dead zone is moved one LSB after two holds in
-       a row, in alternate directions, so a live detector still shows a
-       decision there.
+       for. A code inside the dead zone is searched for a decision on each
+       side (L13), so a live detector still shows one there.
      - ``tracking`` logic bench: stuck at 0 and at 1, no lock in 40 update
-       cycles; a preset inside a 0.3 LSB dead zone locks after one probe.
+       cycles while the search walks 8 codes each side; a preset inside a
+       0.3 LSB dead zone locks.
        The fault ``lock_on_holds`` plants the old rule and the ``logic``
        bench fails on it. The ``loop`` bench now also needs the final code
        within 1 LSB of the chain-run lock code after a first step toward it.

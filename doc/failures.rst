@@ -443,8 +443,15 @@ Lock asserted with a dead detector
    output stuck at either level every pair holds, so lock was asserted
    after three pairs with the code still at its preset. Lock now needs
    evidence of a null, which is a decision pair against the last code step
-   or a hold right after a step that the decisions asked for. A code that
-   starts inside the comparator's dead zone is moved one LSB after two
-   holds in a row, so that a live detector still shows a decision there.
-   Logic tests with the comparator stuck at 0 and at 1 run 40 update
-   cycles without lock.
+   or a hold right after a step that the decisions asked for. Logic tests
+   with the comparator stuck at 0 and at 1 run 40 update cycles without
+   lock.
+
+Lock never reached inside a comparator dead zone
+   Chopping turns a comparator offset into a band of holds around the
+   null. A code started inside it held, moved one LSB, held again and moved
+   back, so it never gave evidence of a null (model at tt, 2 mV). A hold
+   with no step before it now starts a search for a too-high pair above
+   the holds and a too-low pair below them, and lock is taken in the
+   middle of the holds. The walk turns 8 codes from its start on each
+   side, so a stuck comparator still never locks.
