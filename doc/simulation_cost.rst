@@ -230,6 +230,22 @@ runs on the trial netlist of case L14 are not part of CI.
      - 279
      -
      -
+   * - ``loop`` with the dead-zone search (chain runs included)
+     - 3337
+     - 3098
+     - 3325
+   * - ``model`` with the dead-zone search
+     - 302
+     - 280
+     - 294
+   * - ``model`` with the ``latch_flavour`` fault
+     - 358 (fits)
+     - 363 (fits)
+     -
+   * - ``model_check`` with the dead-zone search
+     - 1945
+     - 1710
+     - 1811
 
 1.4 CI time
 -----------
