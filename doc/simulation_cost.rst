@@ -265,6 +265,16 @@ simulations shared the machine for its first 35 minutes. Its rate probe
 gave 3.99, 4.60 and 4.28 us a device evaluation for 150, 300 and 500
 devices. The spec check took 5214 s and the fault check 327 s.
 
+The whole ``.ci/run`` on a fresh clone of commit 8096534 (with the
+glitch bench, the dead-zone search and the ``latch_flavour`` fault), with
+an empty HOME, took 108.2 minutes of wall time on the same 8 cores and
+611.8 CPU-minutes of user time, and ended SIGNOFF OPEN with the spec
+check at 19 of 33 items (5671 s) and the fault check at 3 of 3 (760 s).
+Four verification runs shared the machine for its first 7 minutes. Its
+rate probe gave 4.00, 4.81 and 5.36 us a device evaluation for 150, 300
+and 500 devices. The three loop corners started about 30 minutes into
+the spec check and ran 52 to 55 minutes each, so they set the wall time.
+
 The run was not repeated pinned to two cores. At this rate two cores would
 need at least the three loop corners two at a time, about two hours for the
 loop alone, so CI does not land within 120 minutes on a two-core machine of
