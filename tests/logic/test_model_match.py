@@ -62,9 +62,7 @@ async def calibration_and_tracking_at_1g6(dut):
     await calibrate_and_track(dut, 3.2e9, 300)
 
 
-@cocotb.test()
-async def loss_and_relock(dut):
-    plant_gains = gains(6.4e9)
+async def relock_matches(dut, plant_gains):
     bench = Bench(dut, Plant(plant_gains))
     await bench.start(round(plant_gains.update_period_s * 1e12))
     await bench.cycles(400)
@@ -76,6 +74,11 @@ async def loss_and_relock(dut):
     controller.stop_input(stop_s)
     controller.start_input(return_s)
     compare(dut, bench, controller)
+
+
+@cocotb.test()
+async def loss_and_relock(dut):
+    await relock_matches(dut, gains(6.4e9))
 
 
 @cocotb.test()
@@ -136,18 +139,7 @@ async def preset_load_in_forced_fast_gear(dut):
 async def relock_inside_a_dead_zone(dut):
     # 5 mV hides 1.08 LSB either side of the null, so first lock after
     # calibration and relock after a loss both search through the holds.
-    plant_gains = replace(gains(6.4e9), comparator_offset_v=5e-3)
-    bench = Bench(dut, Plant(plant_gains))
-    await bench.start(round(plant_gains.update_period_s * 1e12))
-    await bench.cycles(400)
-    stop_s, return_s = await bench.stop_and_return(LOSS_PERIODS)
-    await bench.cycles(60)
-    assert bench.rows[-1][3] and bench.rows[-1][7] == 0xF, "the RTL did not relock"
-
-    controller = model_for(bench, Plant(plant_gains))
-    controller.stop_input(stop_s)
-    controller.start_input(return_s)
-    compare(dut, bench, controller)
+    await relock_matches(dut, replace(gains(6.4e9), comparator_offset_v=5e-3))
 
 
 @cocotb.test()

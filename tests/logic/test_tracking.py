@@ -37,6 +37,18 @@ async def lock_and_open(dut, path):
 # -----------------------------------------------------------------------------
 
 
+async def codes_until_lock(dut, update, limit):
+    """Code read at each update edge until lock, which must come within limit edges."""
+    codes = []
+    while int(dut.locked.value) == 0:
+        await RisingEdge(dut.upd_clk)
+        await ReadOnly()
+        codes.append(signed_code(int(dut.code.value)))
+        assert update.rising_edges <= limit, \
+            f"no lock within {limit} update cycles, codes {codes}"
+    return codes
+
+
 @cocotb.test()
 async def preset_locks_within_16_cycles(dut):
     path = preset_path()
@@ -59,12 +71,7 @@ async def lagging_detector_locks_within_16_cycles(dut):
     path = AnalogPath(spacing_error_ps=-(PRESET_S + 3.1) * ADJUSTER_STEP_PS[3],
                       offset_ps=0.01, lag=0.25)
     update = await start(dut, path)
-    codes = []
-    while int(dut.locked.value) == 0:
-        await RisingEdge(dut.upd_clk)
-        await ReadOnly()
-        codes.append(signed_code(int(dut.code.value)))
-        assert update.rising_edges <= 16, f"no lock within 16 update cycles, codes {codes}"
+    codes = await codes_until_lock(dut, update, 16)
     turn = codes.index(max(codes))
     assert codes[-1] < max(codes), f"locked without a reversal, codes {codes}"
     assert abs(codes[-1] - (PRESET_S + 3.1)) <= 1, f"locked away from the null, codes {codes}"
@@ -117,12 +124,7 @@ async def dead_zone_start_locks_after_a_probe(dut):
     path = AnalogPath(spacing_error_ps=-PRESET_S * ADJUSTER_STEP_PS[3],
                       offset_ps=0.3 * ADJUSTER_STEP_PS[3])
     update = await start(dut, path)
-    codes = []
-    while int(dut.locked.value) == 0:
-        await RisingEdge(dut.upd_clk)
-        await ReadOnly()
-        codes.append(signed_code(int(dut.code.value)))
-        assert update.rising_edges <= 16, f"no lock within 16 update cycles, codes {codes}"
+    codes = await codes_until_lock(dut, update, 16)
     assert PRESET_S + 1 in codes, f"locked without a probe, codes {codes}"
     assert abs(signed_code(int(dut.code.value)) - PRESET_S) <= 1
     dut._log.info("locked after %d update cycles, codes %s", update.rising_edges, codes)
@@ -139,12 +141,7 @@ async def dead_zone_locks(dut, offset_mv, null):
     # too-high pair above the holds and a too-low pair below them.
     path, half_width = dead_zone_path(offset_mv, null)
     update = await start(dut, path)
-    codes = []
-    while int(dut.locked.value) == 0:
-        await RisingEdge(dut.upd_clk)
-        await ReadOnly()
-        codes.append(signed_code(int(dut.code.value)))
-        assert update.rising_edges <= 40, f"no lock within 40 update cycles, codes {codes}"
+    codes = await codes_until_lock(dut, update, 40)
     s = signed_code(int(dut.code.value))
     assert max(codes) > null + half_width, f"no code above the dead zone, codes {codes}"
     assert min(codes) < null - half_width, f"no code below the dead zone, codes {codes}"
