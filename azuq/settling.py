@@ -221,12 +221,12 @@ def detector_instances(comparator=True):
     lines = [
         "xxor       ph_i  ph_q  x       xb       vdd 0 xor",
         "xxor_dummy ph_ib ph_qb x_dummy xb_dummy vdd 0 xor",
-        "xavg_x  x     avg_x  average tau=1.2n",
-        "xavg_xb xb    avg_xb average tau=1.2n",
-        "xavg_i  ph_i  avg_i  average tau=3n",
-        "xavg_q  ph_q  avg_q  average tau=3n",
-        "xavg_ib ph_ib avg_ib average tau=3n",
-        "xavg_qb ph_qb avg_qb average tau=3n",
+        "xavg_x  x     avg_x  0 average tau=1.2n",
+        "xavg_xb xb    avg_xb 0 average tau=1.2n",
+        "xavg_i  ph_i  avg_i  0 average tau=3n",
+        "xavg_q  ph_q  avg_q  0 average tau=3n",
+        "xavg_ib ph_ib avg_ib 0 average tau=3n",
+        "xavg_qb ph_qb avg_qb 0 average tau=3n",
     ]
     if comparator:
         # The logic's select and swap reach the mux through a driver's output

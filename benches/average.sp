@@ -10,8 +10,8 @@ average: step settling and level error behind a CMOS driver
 * Step response, 100 mV step at 0.1 ns
 * ----------------------------------------------------------------------------
 vstep step 0 pwl(0 0.3 0.1n 0.3 0.12n 0.4)
-xfast step fastout average tau=1.2n
-xslow step slowout average tau=3n
+xfast step fastout 0 average tau=1.2n
+xslow step slowout 0 average tau=3n
 
 * ----------------------------------------------------------------------------
 * 3.2 GHz clock at 50% through a converter-sized inverter
@@ -21,8 +21,8 @@ vclk clks 0 pulse(0 {vdd} 0 {edge} {edge} {period/2 - edge} {period})
 rclk clks clk 100
 Ndp drv clk vdd vdd pmos_lvt l=20n nfin=4
 Ndn drv clk 0   0   nmos_lvt l=20n nfin=4
-xdrvfast drv drvfast average tau=1.2n
-xdrvslow drv drvslow average tau=3n
+xdrvfast drv drvfast 0 average tau=1.2n
+xdrvslow drv drvslow 0 average tau=3n
 
 .ic v(xdrvfast.mid)={vdd/2} v(drvfast)={vdd/2} v(xdrvslow.mid)={vdd/2} v(drvslow)={vdd/2}
 

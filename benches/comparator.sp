@@ -34,8 +34,8 @@ vdn drvn 0 pwl(0 {cm+1m}
 + 45.98n {cm-0.25m}  46n {cm-0.1m}
 + 55.98n {cm-0.1m}   56n {cm+0.1m})
 
-xavx drvp xorav  average tau=1.2n
-xavn drvn xnorav average tau=1.2n
+xavx drvp xorav  0 average tau=1.2n
+xavn drvn xnorav 0 average tau=1.2n
 xlad vmid vhi vlo vdd 0 ladder
 
 * ----------------------------------------------------------------------------

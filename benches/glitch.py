@@ -197,7 +197,7 @@ def detector_loads():
     for phase in PHASES:
         lines.append(f"xupdate_load_{phase} ph_{phase} vdd 0 update_load")
         lines.append(f"xxor_load_{phase} ph_{phase} vdd 0 xor_input")
-        lines.append(f"xavg_{phase} ph_{phase} avg_{phase} average tau=3n")
+        lines.append(f"xavg_{phase} ph_{phase} avg_{phase} 0 average tau=3n")
     return "\n".join(lines)
 
 

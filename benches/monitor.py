@@ -49,12 +49,12 @@ CASES = [(HIGH, 6.0), (HIGH, 3.0), (HIGH, 0.0), (LOW, 0.0), (LOW, -3.0), (LOW, -
 
 DETECTOR = """\
 xxor        ph_i ph_q x xb vdd 0 xor
-xavg_x      x     avg_x  average tau=1.2n
-xavg_xb     xb    avg_xb average tau=1.2n
-xavg_i      ph_i  avg_i  average tau=3n
-xavg_q      ph_q  avg_q  average tau=3n
-xavg_ib     ph_ib avg_ib average tau=3n
-xavg_qb     ph_qb avg_qb average tau=3n
+xavg_x      x     avg_x  0 average tau=1.2n
+xavg_xb     xb    avg_xb 0 average tau=1.2n
+xavg_i      ph_i  avg_i  0 average tau=3n
+xavg_q      ph_q  avg_q  0 average tau=3n
+xavg_ib     ph_ib avg_ib 0 average tau=3n
+xavg_qb     ph_qb avg_qb 0 average tau=3n
 xladder     vmid vhi vlo vdd 0 ladder
 xmux        avg_x avg_xb avg_i avg_q avg_ib avg_qb vmid vhi vlo s0 s1 s2 swap cmp_p cmp_n
 +           vdd 0 mux

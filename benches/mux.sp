@@ -15,12 +15,12 @@ vi    di    0 0.300
 vq    dq    0 0.400
 vib   dib   0 0.420
 vqb   dqb   0 0.440
-xa1 dxor  xorav  average tau=1.2n
-xa2 dxnor xnorav average tau=1.2n
-xa3 di    avi    average tau=3n
-xa4 dq    avq    average tau=3n
-xa5 dib   avib   average tau=3n
-xa6 dqb   avqb   average tau=3n
+xa1 dxor  xorav  0 average tau=1.2n
+xa2 dxnor xnorav 0 average tau=1.2n
+xa3 di    avi    0 average tau=3n
+xa4 dq    avq    0 average tau=3n
+xa5 dib   avib   0 average tau=3n
+xa6 dqb   avqb   0 average tau=3n
 xlad vmid vhi vlo vdd 0 ladder
 
 * ----------------------------------------------------------------------------

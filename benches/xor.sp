@@ -27,12 +27,12 @@ rqm qmsrc qm 100
 x0 ia q0 x0 xb0 vdd 0 xor
 xp ia qp xp xbp vdd 0 xor
 xm ia qm xm xbm vdd 0 xor
-xa0  x0  ax0  average tau=1.2n
-xab0 xb0 axb0 average tau=1.2n
-xap  xp  axp  average tau=1.2n
-xabp xbp axbp average tau=1.2n
-xam  xm  axm  average tau=1.2n
-xabm xbm axbm average tau=1.2n
+xa0  x0  ax0  0 average tau=1.2n
+xab0 xb0 axb0 0 average tau=1.2n
+xap  xp  axp  0 average tau=1.2n
+xabp xbp axbp 0 average tau=1.2n
+xam  xm  axm  0 average tau=1.2n
+xabm xbm axbm 0 average tau=1.2n
 
 * The averages start at mid-supply so that the drive current is already
 * that of steady state.

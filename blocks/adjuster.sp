@@ -38,28 +38,30 @@ Nrp    ck    slow   vdd    vdd pmos_lvt l=20n  nfin=6
 * capacitor bank
 * PMOS switches hold each capacitor above |Vtp|, so a capacitor loads the
 * falling node only above the restoring trip point and barely loads its
-* rise. Each capacitor is reduced by cw so that node plus wire load stays
-* binary at every corner. An NMOS on the switch gate grounds each capacitor
-* while its switch is off, because the operating point diverged on a
-* floating node behind an off PMOS. Both devices scale with the bit.
+* rise. Each capacitor is drawn 0.15 fF short of its binary weight, so that
+* with the estimated wire load on its node (Cwcap) the bank is binary at tt.
+* A longer wire adds to every bit alike and the LSB grows fastest. An NMOS
+* on the switch gate grounds each capacitor while its switch is off,
+* because the operating point diverged on a floating node behind an off
+* PMOS. Both devices scale with the bit.
 Nb0    slow  gate0  cap0   vdd pmos_lvt l=20n  nfin=1
 Nk0    cap0  gate0  vss    vss nmos_lvt l=20n  nfin=1
-Cb0    cap0  vss    {0.2f*cspread-cw}
+Cb0    cap0  vss    {0.05f*cspread}
 Nb1    slow  gate1  cap1   vdd pmos_lvt l=20n  nfin=2
 Nk1    cap1  gate1  vss    vss nmos_lvt l=20n  nfin=2
-Cb1    cap1  vss    {0.4f*cspread-cw}
+Cb1    cap1  vss    {0.25f*cspread}
 Nb2    slow  gate2  cap2   vdd pmos_lvt l=20n  nfin=4
 Nk2    cap2  gate2  vss    vss nmos_lvt l=20n  nfin=4
-Cb2    cap2  vss    {0.8f*cspread-cw}
+Cb2    cap2  vss    {0.65f*cspread}
 Nb3    slow  gate3  cap3   vdd pmos_lvt l=20n  nfin=8
 Nk3    cap3  gate3  vss    vss nmos_lvt l=20n  nfin=8
-Cb3    cap3  vss    {1.6f*cspread-cw}
+Cb3    cap3  vss    {1.45f*cspread}
 Nb4    slow  gate4  cap4   vdd pmos_lvt l=20n  nfin=16
 Nk4    cap4  gate4  vss    vss nmos_lvt l=20n  nfin=16
-Cb4    cap4  vss    {3.2f*cspread-cw}
+Cb4    cap4  vss    {3.05f*cspread}
 Nb5    slow  gate5  cap5   vdd pmos_lvt l=20n  nfin=32
 Nk5    cap5  gate5  vss    vss nmos_lvt l=20n  nfin=32
-Cb5    cap5  vss    {6.4f*cspread-cw}
+Cb5    cap5  vss    {6.25f*cspread}
 
 * bank drivers, make before break
 * A NAND pulls each switch gate down through strong devices and lets it

@@ -9,21 +9,21 @@
 * settles by the first decision 5 ns later and the swap charge left over
 * from the previous code cancels the remaining lag to a few percent.
 
-.subckt average in out tau=1.2n cw=0.15f
+.subckt average in out vss tau=1.2n cw=0.15f
 
 * ----------------------------------------------------------------------------
 * RC sections
 * ----------------------------------------------------------------------------
 R1  in  mid {20k*rspread}
-C1  mid 0   {tau/40k*cspread}
+C1  mid vss {tau/40k*cspread}
 R2  mid out {30k*rspread}
-C2  out 0   {tau/60k*cspread}
+C2  out vss {tau/60k*cspread}
 
 * ----------------------------------------------------------------------------
 * Wiring load
 * ----------------------------------------------------------------------------
-Cw1 in  0 {cw}
-Cw2 mid 0 {cw}
-Cw3 out 0 {cw}
+Cw1 in  vss {cw}
+Cw2 mid vss {cw}
+Cw3 out vss {cw}
 
 .ends average

@@ -42,12 +42,12 @@ xupdate_load_qb ph_qb vdd vss update_load
 * error detector
 xxor ph_i ph_q x xb vdd vss xor
 xxor_dummy ph_ib ph_qb x_dummy xb_dummy vdd vss xor
-xavg_x x avg_x average tau=1.2n
-xavg_xb xb avg_xb average tau=1.2n
-xavg_i ph_i avg_i average tau=3n
-xavg_q ph_q avg_q average tau=3n
-xavg_ib ph_ib avg_ib average tau=3n
-xavg_qb ph_qb avg_qb average tau=3n
+xavg_x x avg_x vss average tau=1.2n
+xavg_xb xb avg_xb vss average tau=1.2n
+xavg_i ph_i avg_i vss average tau=3n
+xavg_q ph_q avg_q vss average tau=3n
+xavg_ib ph_ib avg_ib vss average tau=3n
+xavg_qb ph_qb avg_qb vss average tau=3n
 xladder vmid vhi vlo vdd vss ladder
 xmux avg_x avg_xb avg_i avg_q avg_ib avg_qb vmid vhi vlo s0 s1 s2 swap cmp_p cmp_n vdd vss mux
 xcomparator upd_clk cmp_p cmp_n cmp vdd vss comparator

@@ -101,11 +101,11 @@ rx drivex x 300
 rxb drivexb xb 300
 .ends xor
 
-.subckt average in out tau=1.2n
+.subckt average in out vss tau=1.2n
 r1 in mid {10k*rspread}
-c1 mid 0 {tau/10k*cspread}
+c1 mid vss {tau/10k*cspread}
 r2 mid out {100k*rspread}
-c2 out 0 {tau/100k*cspread}
+c2 out vss {tau/100k*cspread}
 .ends average
 
 .subckt ladder vmid vhi vlo vdd vss
