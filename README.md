@@ -89,7 +89,7 @@ clocked tail and a self-timed reset. The model figures at ss and ff, the
 update divider division and the comparator offset come from the fits of
 the model_check runs of 2026-12-22 with that comparator, which are the
 model bench's own (3.91 us and 194 ns at ss, 3.91 us and 200 ns at ff).
-The glitch figures come from `signoff sim` glitch runs of 2026-12-23, one transient a corner at 6.4 GHz input with each code carry made at one clock phase. The quadrature figures come from `signoff sim` quadrature runs of 2026-12-22 over six mismatch seeds with the same comparator, at 6.4 GHz input with 10 fF on each pin. The model_check settling figures come from the same runs as the model figures. With the
+The glitch figures come from `signoff sim` glitch runs of 2026-12-23, one transient a corner at 6.4 GHz input with each code carry made at one clock phase. The quadrature figures come from `signoff sim` quadrature runs of 2026-12-22 over six mismatch seeds with the same comparator, at 6.4 GHz input with 10 fF on each pin. Their trims come from an emulated calibration, not from the controller: a Python search of the adjuster code and duty trims reads the transistor averages of each seed and takes the comparator's threshold from a separate run of that seed's comparator. The model_check settling figures come from the same runs as the model figures. With the
 comparator before it, the settling error at tt was 13.04%. The model_check settling run has the clock chain
 behavioural and fitted at the corner, the detector and comparator on
 transistors and the logic co-simulated; the comparison with a whole-transistor
@@ -147,7 +147,7 @@ make test
 | Command | What it does |
 |---|---|
 | `make bench B=divider C=ss` | one block's testbench at one corner, through `signoff sim` |
-| `make loop C=tt` | the whole generator on transistors with the controller co-simulated, from 3 to 4 LSB off lock, 16 update cycles |
+| `make loop C=tt` | the whole generator on transistors with the controller co-simulated, from a preset 3.5 to 4 LSB off the lock code, 16 update cycles |
 | `make test` | installs the Python packages pinned in `pyproject.toml`, then runs the measurement, model, ngspice and logic tests (pytest, cocotb on Icarus) |
 | `make signoff` | `signoff run signoff/azuq.toml`, as CI runs it |
 | `make model C=ss` | the model bench at one corner: block fits, start-up and relock from the fitted model |
