@@ -35,6 +35,7 @@ REACH_PRODUCT = 3283
 REACH_PS      = 22.1
 
 IDLE_LIMIT    = 4
+CLOSE_CYCLES  = 4
 COUNT_WINDOW  = 128
 TRUSTED_AGE   = 256
 FRAME_PAIRS   = 4
@@ -188,8 +189,9 @@ def low_point_of(middle, span):
     return middle - span if middle > span else 1
 
 
-def gray_of(count):
-    return count ^ (count >> 1)
+def next_gray(gray):
+    """The Gray count's own register, 00, 01, 11, 10."""
+    return ((gray & 1) << 1) | (0 if gray & 2 else 1)
 
 
 def binary_of(gray):
@@ -404,6 +406,7 @@ class ReferenceDomain:
 
         self.gray_sync     = Synchroniser(0)
         self.token_sync    = Synchroniser(False)
+        self.token_differed = False
         self.gray_last     = 0
         self.idle_count    = 0
         self.change_count  = 0
@@ -417,6 +420,8 @@ class ReferenceDomain:
         self.active_age    = 0
         self.gate_meta     = False
         self.gate_auto_ref = False
+        self.shut_meta     = True
+        self.gate_shut_ref = True
         self.en            = 0
 
     def write_control(self, calibrate, preset_valid, gear_force, gate_enable, settle, enable_mask):
@@ -445,7 +450,7 @@ class ReferenceDomain:
     def freq_valid(self):
         return self.active_age >= TRUSTED_AGE
 
-    def clock(self, gray, token, gate_auto):
+    def clock(self, gray, token, gate_auto, gate_shut):
         if not self.reset.released:
             self.reset.clock()
             return
@@ -461,11 +466,13 @@ class ReferenceDomain:
         else:
             idle_next = self.idle_count + 1
 
-        # Arm only on the second change, so one stray count cannot release park
+        # Arm only on the second change, so one stray count cannot release
+        # park, and after a loss on the third, once the update domain has
+        # taken the loss toggle
         active_next = self.active
         if idle_next == IDLE_LIMIT:
             active_next = False
-        elif changed and self.change_count != 0:
+        elif changed and self.change_count == (2 if self.seen else 1):
             active_next = True
 
         if idle_next == IDLE_LIMIT:
@@ -475,12 +482,17 @@ class ReferenceDomain:
         else:
             change_count = self.change_count
 
-        # sticky enable block and token handshake
-        sticky, loss_toggle = self.sticky, self.loss_toggle
+        # sticky enable block, cleared by a token that has differed from the
+        # loss toggle since the latest loss and now equals it
+        token_now = self.token_sync.q
+        sticky, loss_toggle, token_differed = self.sticky, self.loss_toggle, self.token_differed
         if self.active and not active_next:
-            sticky, loss_toggle = True, not self.loss_toggle
-        elif self.active and self.token_sync.q == self.loss_toggle:
-            sticky = False
+            sticky, loss_toggle, token_differed = True, not self.loss_toggle, False
+        else:
+            if token_now != self.loss_toggle:
+                token_differed = True
+            if self.active and self.token_differed and token_now == self.loss_toggle:
+                sticky = False
 
         # frequency count
         advance = (binary_of(gray_now) - binary_of(self.gray_last)) % 4
@@ -502,7 +514,8 @@ class ReferenceDomain:
         if self.sticky or sticky:
             self.en = 0
         else:
-            self.en = self.enable_mask if self.gate_auto_ref or self.gate_enable else 0
+            open_gates = not self.gate_shut_ref and (self.gate_auto_ref or self.gate_enable)
+            self.en = self.enable_mask if open_gates else 0
 
         self.gray_last = gray_now
         self.idle_count = idle_next
@@ -511,15 +524,18 @@ class ReferenceDomain:
         self.seen = self.seen or active_next
         self.sticky = sticky
         self.loss_toggle = loss_toggle
+        self.token_differed = token_differed
         self.gate_meta = gate_auto
+        self.shut_meta = gate_shut
         self.gray_sync.clock(gray)
         self.token_sync.clock(token)
         self.crossing.source_edge((self.gear_force, self.settle))
 
     def fall(self):
-        """Falling reference edge: second stage of the gate synchroniser."""
+        """Falling reference edge: second stage of the gate synchronisers."""
         if self.reset.released:
             self.gate_auto_ref = self.gate_meta
+            self.gate_shut_ref = self.shut_meta
 
 # -----------------------------------------------------------------------------
 # Update domain: sequencer registers
@@ -550,6 +566,7 @@ class SequencerState:
     cal_valid: bool = False
     fast_gear: bool = True
     gate_auto: bool = False
+    gate_shut: bool = False
     preset_open: bool = False
     token: bool = False
     monitor_toggle: bool = False
@@ -577,7 +594,11 @@ class SequencerState:
     cal_request_seen: bool = False
     preset_valid_last: bool = False
     loss_seen: bool = False
-    count: int = 0
+    relock_due: bool = False
+    unlocked_seen: bool = False
+    close_count: int = 0
+    pending_preset: bool = False
+    gray: int = 0
 
     # frequency count and reach limit
     freq_last: tuple = (False, 0)
@@ -634,6 +655,7 @@ class Sequencer:
             trim=[trims[0] if preset else TRIM_MID, trims[1], trims[2], trims[3]],
             sel=SEL_QUAD if preset else SEL_I,
             cal_valid=preset,
+            gate_shut=not preset,
             preset_open=preset,
             preset_valid_last=preset,
             fast_gear=settings.force_gear != GEAR_SLOW,
@@ -643,7 +665,7 @@ class Sequencer:
 
     @property
     def gray(self):
-        return gray_of(self.state.count)
+        return self.state.gray
 
     def clock(self, cmp, reference):
         """One rising edge of the update clock."""
@@ -693,20 +715,40 @@ class Sequencer:
     # Edge of the sequencer
 
     def sequence(self, old, new, cmp, controls, reference):
-        new.count = (old.count + 1) % 4
+        new.gray = next_gray(old.gray)
         new.cal_request_seen = controls.cal_request
         new.preset_valid_last = controls.preset_valid
         new.loss_seen = controls.loss_toggle
 
-        # The token follows the loss toggle only under a lock taken after it
-        if old.locked:
-            new.token = old.loss_seen
-
         cal_event = controls.cal_request != old.cal_request_seen
         preset_event = controls.preset_valid and not old.preset_valid_last
         loss_event = controls.loss_toggle != old.loss_seen
-        start_calibration = cal_event or (loss_event and not preset_event and not old.cal_valid)
-        start_tracking = not cal_event and (preset_event or (loss_event and old.cal_valid))
+
+        # A loss turns the token away from its toggle, and lock seen low and
+        # then high after it brings the token back
+        if loss_event:
+            new.token = not controls.loss_toggle
+            new.relock_due = True
+            new.unlocked_seen = False
+        elif old.relock_due and not old.locked:
+            new.unlocked_seen = True
+        elif old.relock_due and old.unlocked_seen:
+            new.token = old.loss_seen
+            new.relock_due = False
+
+        # A calibration or a preset first shuts the gates and holds the codes
+        # for CLOSE_CYCLES, unless the gates have been shut that long already
+        closing = old.close_count != 0
+        gates_closed = old.gate_shut and not closing
+        want_calibration = cal_event or (loss_event and not preset_event and not old.cal_valid
+                                         and not closing)
+        want_preset = not cal_event and preset_event
+        hold_request = (want_calibration or want_preset) and not gates_closed
+        launch = old.close_count == 1 and not hold_request and not loss_event
+        start_calibration = (want_calibration and gates_closed) or (launch and not old.pending_preset)
+        load_preset = (want_preset and gates_closed) or (launch and old.pending_preset)
+        start_tracking = load_preset or (loss_event and old.cal_valid and not cal_event
+                                         and not preset_event and not closing)
 
         wait_cycles = 0 if old.state == TRACK else controls.settle
         capture_first = old.slot == wait_cycles
@@ -714,10 +756,22 @@ class Sequencer:
         sample = bool(cmp) != old.swap
         pair = Pair(too_high=old.first_sample and sample, too_low=not old.first_sample and not sample)
 
-        if start_calibration:
+        if hold_request:
+            new.close_count = CLOSE_CYCLES
+            new.pending_preset = want_preset
+            new.gate_shut = True
+            new.gate_auto = False
+            new.locked = False
+            if want_calibration:
+                new.cal_done = False
+                new.cal_fail = False
+                new.cal_valid = False
+        elif closing and not launch:
+            new.close_count = CLOSE_CYCLES if loss_event else old.close_count - 1
+        elif start_calibration:
             self.start_calibration(new)
         elif start_tracking:
-            self.start_tracking(new, controls, reference if preset_event else None)
+            self.start_tracking(new, controls, reference if load_preset else None)
         elif old.state == CAL_WAIT:
             self.calibrate_wait(old, new)
         elif not capture_first and not capture_second:
@@ -743,6 +797,8 @@ class Sequencer:
     # Starts
 
     def start_calibration(self, new):
+        new.close_count = 0
+        new.gate_shut = True
         new.state = CAL_TRIM
         new.cal_step = 0
         new.sar_bit = 3
@@ -764,7 +820,8 @@ class Sequencer:
         new.slow_last_down = False
 
     def start_tracking(self, new, controls, presets):
-        # Presets cross without synchronisers, read only on the preset edge
+        # Presets cross without synchronisers, read only on the load edge
+        new.close_count = 0
         if presets is not None:
             new.s = S_MIN if presets.preset_s == -64 else presets.preset_s
             new.range_code = presets.preset_range
@@ -772,6 +829,7 @@ class Sequencer:
             new.cal_valid = True
             new.cal_fail = False
             new.preset_open = True
+            new.gate_shut = False
         self.enter_tracking(new, controls)
         new.swap = False
         new.slot = 0
@@ -927,6 +985,7 @@ class Sequencer:
         new.cal_fail = failed
         new.cal_valid = not failed
         new.gate_auto = not failed
+        new.gate_shut = False
 
     # Tracking
 
@@ -1200,7 +1259,7 @@ class Controller:
 
     def reference_edge(self):
         state = self.sequencer.state
-        self.reference.clock(self.sequencer.gray, state.token, state.gate_auto)
+        self.reference.clock(self.sequencer.gray, state.token, state.gate_auto, state.gate_shut)
 
     def update_rise(self):
         self.sequencer.clock(self.cmp, self.reference)

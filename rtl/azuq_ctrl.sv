@@ -128,6 +128,7 @@ module azuq_ctrl #(
     logic [15:0] trim;
     logic        cal_valid;
     logic        gate_auto;
+    logic        gate_shut;
     logic        monitor_toggle;
 
     logic [5:0]  status_ref;
@@ -265,6 +266,7 @@ module azuq_ctrl #(
         .cal_valid      (cal_valid),
         .fast_gear      (fast_gear),
         .gate_auto      (gate_auto),
+        .gate_shut      (gate_shut),
         .token          (token),
         .monitor_toggle (monitor_toggle),
         .gray           (gray)
@@ -276,23 +278,31 @@ module azuq_ctrl #(
 
     logic gate_meta;
     logic gate_auto_ref;
+    logic shut_meta;
+    logic gate_shut_ref;
     logic en_clear_n;
 
-    // The second stage of this synchroniser takes the falling edge, so the
-    // gates open within two reference cycles of gate_auto. Half a cycle is
-    // still ample resolution time.
+    // The second stage of these synchronisers takes the falling edge, so the
+    // gates open or shut within two reference cycles of the update domain.
+    // Half a cycle is still ample resolution time.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)
+        if (!ref_rst_n) begin
             gate_meta <= 1'b0;
-        else
+            shut_meta <= 1'b1;
+        end else begin
             gate_meta <= gate_auto;
+            shut_meta <= gate_shut;
+        end
     end
 
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)
+        if (!ref_rst_n) begin
             gate_auto_ref <= 1'b0;
-        else
+            gate_shut_ref <= 1'b1;
+        end else begin
             gate_auto_ref <= gate_meta;
+            gate_shut_ref <= shut_meta;
+        end
     end
 
     // Sticky clears the enables asynchronously, so they fall at the reference
@@ -305,7 +315,7 @@ module azuq_ctrl #(
         if (!en_clear_n)
             en <= 4'd0;
         else
-            en <= (gate_auto_ref || gate_enable) ? enable_mask : 4'd0;
+            en <= (!gate_shut_ref && (gate_auto_ref || gate_enable)) ? enable_mask : 4'd0;
     end
 
     logic s_positive;

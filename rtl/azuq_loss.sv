@@ -51,12 +51,14 @@ module azuq_loss #(
                      : (idle_count == 3'(IDLE_LIMIT)) ? idle_count : idle_count + 3'd1;
 
     // Arm only after two changes, so a single stray count after reset or
-    // during a runt cannot release park.
+    // during a runt cannot release park. After a loss arm on the third, so
+    // the update domain has run the three edges that take in the loss toggle
+    // and sees every loss before another one can be declared.
     always_comb begin
         active_next = active;
         if (idle_next == 3'(IDLE_LIMIT))
             active_next = 1'b0;
-        else if (changed && change_count != 2'd0)
+        else if (changed && change_count == (seen ? 2'd2 : 2'd1))
             active_next = 1'b1;
     end
 
@@ -89,17 +91,28 @@ module azuq_loss #(
     // Sticky enable block
     // -------------------------------------------------------------------------
 
-    // The sticky bit is cleared only once the update domain returns a token
-    // equal to the latest loss toggle, which it does after a fresh lock.
+    // The update domain turns the token away from the loss toggle when it
+    // takes a loss, and returns it to the toggle once lock has been seen low
+    // and then high after that loss. The sticky bit clears only on a token
+    // that has differed from the toggle since the latest loss and now equals
+    // it, so neither a stale token nor a lock taken before the update domain
+    // saw the latest loss reopens the gates.
+    logic token_differed;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sticky      <= 1'b0;
-            loss_toggle <= 1'b0;
+            sticky         <= 1'b0;
+            loss_toggle    <= 1'b0;
+            token_differed <= 1'b0;
         end else if (active && !active_next) begin
-            sticky      <= 1'b1;
-            loss_toggle <= ~loss_toggle;
-        end else if (active && token == loss_toggle) begin
-            sticky      <= 1'b0;
+            sticky         <= 1'b1;
+            loss_toggle    <= ~loss_toggle;
+            token_differed <= 1'b0;
+        end else begin
+            if (token != loss_toggle)
+                token_differed <= 1'b1;
+            if (active && token_differed && token == loss_toggle)
+                sticky <= 1'b0;
         end
     end
 

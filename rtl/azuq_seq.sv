@@ -39,6 +39,7 @@ module azuq_seq #(
     output logic        cal_valid,
     output logic        fast_gear,
     output logic        gate_auto,
+    output logic        gate_shut,
     output logic        token,
     output logic        monitor_toggle,
     output logic [1:0]  gray
@@ -76,6 +77,13 @@ module azuq_seq #(
     // The crossing search tries odd codes only, starting at s = +1. That saves
     // one step and still places the crossing within one code.
     localparam logic [6:0] CROSS_START = 7'd1;
+
+    // Codes move only four update cycles after the gates are told to shut.
+    // The shut reaches en within 20 ns, two reference edges and a falling
+    // one, whichever way its first capture resolves. The retimer then takes
+    // up to 2.8 output cycles (1.75 ns at 50 MHz), so 21.75 ns in all
+    // against 40 ns at 100 MHz and 80 ns at 50 MHz.
+    localparam logic [2:0] CLOSE_CYCLES = 3'd4;
 
     typedef enum logic [2:0] {
         CAL_TRIM,
@@ -168,10 +176,12 @@ module azuq_seq #(
     logic        cal_request_seen;
     logic        preset_valid_last;
     logic        loss_seen;
-    logic [1:0]  count;
+    logic        relock_due;
+    logic        unlocked_seen;
+    logic [2:0]  close_count;
+    logic        pending_preset;
 
     assign trim = {trim_code[3], trim_code[2], trim_code[1], trim_code[0]};
-    assign gray = count ^ {1'b0, count[1]};
 
     // -------------------------------------------------------------------------
     // Decision of a chopped pair
@@ -198,14 +208,34 @@ module azuq_seq #(
     logic cal_event;
     logic preset_event;
     logic loss_event;
+    logic closing;
+    logic gates_closed;
+    logic want_calibration;
+    logic want_preset;
+    logic hold_request;
+    logic launch;
     logic start_calibration;
+    logic load_preset;
     logic start_tracking;
 
     assign cal_event         = cal_request != cal_request_seen;
     assign preset_event      = preset_valid & ~preset_valid_last;
     assign loss_event        = loss_toggle != loss_seen;
-    assign start_calibration = cal_event | (loss_event & ~preset_event & ~cal_valid);
-    assign start_tracking    = ~cal_event & (preset_event | (loss_event & cal_valid));
+
+    // A calibration or a preset moves codes, so it first shuts the gates and
+    // holds every code until the shut enables have passed the retimer. Gates
+    // already shut for that long need no wait. A loss during the wait starts
+    // it again, because the retimer stood still with the input.
+    assign closing           = close_count != 3'd0;
+    assign gates_closed      = gate_shut & ~closing;
+    assign want_calibration  = cal_event | (loss_event & ~preset_event & ~cal_valid & ~closing);
+    assign want_preset       = ~cal_event & preset_event;
+    assign hold_request      = (want_calibration | want_preset) & ~gates_closed;
+    assign launch            = close_count == 3'd1 & ~hold_request & ~loss_event;
+    assign start_calibration = (want_calibration & gates_closed) | (launch & ~pending_preset);
+    assign load_preset       = (want_preset & gates_closed) | (launch & pending_preset);
+    assign start_tracking    = load_preset
+                             | (loss_event & cal_valid & ~cal_event & ~preset_event & ~closing);
 
     // -------------------------------------------------------------------------
     // Frequency count and reach limit
@@ -464,6 +494,7 @@ module azuq_seq #(
             cal_valid         <= PRESET_VALID;
             fast_gear         <= FORCE_GEAR != GEAR_SLOW;
             gate_auto         <= 1'b0;
+            gate_shut         <= !PRESET_VALID;
             preset_open       <= PRESET_VALID;
             token             <= 1'b0;
             monitor_toggle    <= 1'b0;
@@ -490,19 +521,49 @@ module azuq_seq #(
             cal_request_seen  <= 1'b0;
             preset_valid_last <= PRESET_VALID;
             loss_seen         <= 1'b0;
-            count             <= 2'd0;
+            relock_due        <= 1'b0;
+            unlocked_seen     <= 1'b0;
+            close_count       <= 3'd0;
+            pending_preset    <= 1'b0;
+            gray              <= 2'd0;
         end else begin
-            count             <= count + 2'd1;
+            gray              <= {gray[0], ~gray[1]};
             cal_request_seen  <= cal_request;
             preset_valid_last <= preset_valid;
             loss_seen         <= loss_toggle;
 
-            // The token only follows the loss toggle under a lock taken
-            // after that loss was seen, so a stale lock never reopens the gates.
-            if (locked)
-                token <= loss_seen;
+            // A loss turns the token away from its toggle, and only lock seen
+            // low and then high after it brings the token back, so a second
+            // loss before relock leaves the gates shut.
+            if (loss_event) begin
+                token         <= ~loss_toggle;
+                relock_due    <= 1'b1;
+                unlocked_seen <= 1'b0;
+            end else if (relock_due && !locked) begin
+                unlocked_seen <= 1'b1;
+            end else if (relock_due && unlocked_seen) begin
+                token         <= loss_seen;
+                relock_due    <= 1'b0;
+            end
 
-            if (start_calibration) begin
+            if (hold_request) begin
+                close_count    <= CLOSE_CYCLES;
+                pending_preset <= want_preset;
+                gate_shut      <= 1'b1;
+                gate_auto      <= 1'b0;
+                locked         <= 1'b0;
+                if (want_calibration) begin
+                    cal_done  <= 1'b0;
+                    cal_fail  <= 1'b0;
+                    cal_valid <= 1'b0;
+                end
+
+            end else if (closing && !launch) begin
+                close_count <= loss_event ? CLOSE_CYCLES : close_count - 3'd1;
+
+            end else if (start_calibration) begin
+                close_count    <= 3'd0;
+                gate_shut      <= 1'b1;
                 state          <= CAL_TRIM;
                 cal_step       <= 2'd0;
                 sar_bit        <= 3'd3;
@@ -525,7 +586,8 @@ module azuq_seq #(
                 slow_last_down <= 1'b0;
 
             end else if (start_tracking) begin
-                if (preset_event) begin
+                close_count <= 3'd0;
+                if (load_preset) begin
                     s            <= (preset_s == 7'h40) ? S_MIN : preset_s;
                     range        <= preset_range;
                     trim_code[0] <= preset_trim[3:0];
@@ -535,6 +597,7 @@ module azuq_seq #(
                     cal_valid    <= 1'b1;
                     cal_fail     <= 1'b0;
                     preset_open  <= 1'b1;
+                    gate_shut    <= 1'b0;
                 end
                 enter_tracking();
                 swap           <= 1'b0;
@@ -674,6 +737,7 @@ module azuq_seq #(
                             cal_fail  <= cal_fail || adjust_fail;
                             cal_valid <= !(cal_fail || adjust_fail);
                             gate_auto <= !(cal_fail || adjust_fail);
+                            gate_shut <= 1'b0;
                         end
                     end
 

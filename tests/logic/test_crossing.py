@@ -40,6 +40,7 @@ CROSSINGS = (
     ("upd_clk", "settings_sync.held",               "settings_sync.q"),
     ("ref_clk", "settings_sync.acknowledge_sync.d", "settings_sync.acknowledge_sync.meta"),
     ("ref_clk", "gate_auto",                        "gate_meta"),
+    ("ref_clk", "gate_shut",                        "shut_meta"),
 )
 WORD_CAPTURE = "settings_sync.q"
 REQUEST_CAPTURE = "settings_sync.request_sync.meta"
@@ -373,11 +374,10 @@ async def en_changes_only_on_ref_edges(dut):
     bench.update.running = True
     await wait_value(dut, dut.en, 0xF, dut.upd_clk, 200, "enables reopened after relock")
 
-    # Software enable alone, with the sequencer gate shut by a calibration
-    # request that restarts calibration
+    # A calibration request shuts the gates whatever the software enable says
     await bus_write(dut, CONTROL, control | GATE_BIT | 0x1)
     await Timer(1, unit="us")
-    assert int(dut.en.value) == 0xF, "software enable did not hold the gates open"
+    assert int(dut.en.value) == 0, "software enable held the gates open through a calibration"
     await bus_write(dut, CONTROL, control & ~GATE_BIT)
     await wait_value(dut, dut.en, 0, dut.ref_clk, ARRIVAL_REF_CYCLES, "gates shut")
 

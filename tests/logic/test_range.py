@@ -24,8 +24,9 @@ SHORT_STEP_PS = {3: 0.04, 2: 0.08, 1: 0.16, 0: 0.32}
 FAST_UPDATE_PS = 10000
 SLOW_UPDATE_PS = 20000
 
-# Three trim-free ranges tried, then the seven-step search, six cycles a pair
-RECALIBRATION_CYCLES = 16 * 6 + 3 * 7 * 6 + 7 * 6
+# Four cycles while the gates shut, the trim searches, three trim-free ranges
+# tried, then the seven-step search, six cycles a pair
+RECALIBRATION_CYCLES = 4 + 16 * 6 + 3 * 7 * 6 + 7 * 6
 
 
 def finest_reaching_range(path):
