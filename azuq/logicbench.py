@@ -30,6 +30,7 @@ BENCHES = [
                                                           "FORCE_GEAR": 1}),
     ("model_match",   "test_model_match",   "azuq_ctrl",  {}),
     ("loops",         "test_loops",         "azuq_ctrl",  {}),
+    ("gates",         "test_gates",         "azuq_ctrl",  {}),
     ("cosim_wrapper", "test_cosim_wrapper", "azuq_cosim", WRAPPER),
 ]
 

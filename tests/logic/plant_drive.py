@@ -65,7 +65,7 @@ class Bench:
     def now_s(self):
         return (get_sim_time("ps") - self.release_ps) * 1e-12
 
-    async def start(self, upd_period_ps):
+    async def start(self, upd_period_ps, upd_phase_ps=UPDATE_PHASE_PS):
         dut = self.dut
         while _running_tasks:
             _running_tasks.pop().cancel()
@@ -75,7 +75,7 @@ class Bench:
         dut.rst_n.value = 0
         dut.ref_clk.value = 0
         dut.upd_clk.value = 0
-        self.update = UpdateClock(dut.upd_clk, upd_period_ps, UPDATE_PHASE_PS)
+        self.update = UpdateClock(dut.upd_clk, upd_period_ps, upd_phase_ps)
         _running_tasks.append(cocotb.start_soon(reference_clock(dut.ref_clk)))
         _running_tasks.append(cocotb.start_soon(self.update.run()))
         await Timer(25, unit="ns")
