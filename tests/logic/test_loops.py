@@ -403,6 +403,60 @@ async def loss_stopped_low_at_1g6_output(dut):
 async def loss_inside_a_dead_zone_at_1g6_output(dut):
     await loss_and_return(dut, OUTPUT_1G6, 0, DEAD_ZONE_V)
 
+
+
+async def double_loss(dut, output_hz):
+    # The input stops again right after park is released, before relock, so
+    # the gates must stay shut until lock is taken after the second return.
+    gains = load_gains(output_hz)
+    bench = await start(dut, gains)
+    await calibrate(bench)
+    await open_and_lock(bench)
+    await bench.cycles(LOCK_DWELL)
+    watch = Watch(bench, ("park", "en", "locked"))
+
+    await bench.stop(0, stop_plant=True)
+    await Timer(round(LOSS_DWELL_S * 1e12), unit="ps")
+    first_return_s = bench.restart(restart_plant=True)
+    await wait_row(bench, lambda row: not row.park, RELOCK_LIMIT, "park released after the first return")
+    _, second_stop_s = await bench.stop(0, stop_plant=True)
+    assert watch.becomes("locked", lambda locked: locked == 1, first_return_s) is None, \
+        "lock taken again before the second stop"
+    await Timer(round(LOSS_DWELL_S * 1e12), unit="ps")
+    await ReadOnly()
+    assert dut.loss.value == 1 and dut.en.value == 0, "second loss not taken with the gates shut"
+    return_s = bench.restart(restart_plant=True)
+    await wait_row(bench, lambda row: row.locked and row.en == 0xF and not row.park,
+                   RELOCK_LIMIT, "lock with the gates open after the second return")
+
+    # From the first return on, no enable may be open with lock low
+    changes = sorted((time_s, name, level) for name in ("en", "locked")
+                     for time_s, level in watch.between(name, first_return_s, math.inf))
+    levels = {name: watch.value_at(name, first_return_s) for name in ("en", "locked")}
+    for time_s, name, level in changes:
+        levels[name] = level
+        assert not (levels["en"] and not levels["locked"]), (
+            f"en 0x{levels['en']:X} with locked low at {time_s * 1e9:.1f} ns, "
+            f"{(time_s - return_s) * 1e9:.1f} ns after the second return")
+
+    release_s = watch.becomes("park", lambda park: park == 0, return_s)
+    open_s = watch.becomes("en", lambda en: en == 0xF, return_s)
+    lock_s = max(time_s for time_s, level in watch.between("locked", return_s, open_s) if level == 1)
+    dut._log.info("second stop %.1f ns after the first return; after the second return park "
+                  "released at %.1f ns, lock at %.1f ns and enables at %.1f ns",
+                  (second_stop_s - first_return_s) * 1e9, (release_s - return_s) * 1e9,
+                  (lock_s - return_s) * 1e9, (open_s - return_s) * 1e9)
+
+
+@cocotb.test()
+async def double_loss_at_3g2_output(dut):
+    await double_loss(dut, OUTPUT_3G2)
+
+
+@cocotb.test()
+async def double_loss_at_1g6_output(dut):
+    await double_loss(dut, OUTPUT_1G6)
+
 # -----------------------------------------------------------------------------
 # Stuck comparator
 # -----------------------------------------------------------------------------

@@ -82,6 +82,28 @@ async def loss_and_relock(dut):
 
 
 @cocotb.test()
+async def double_loss_and_relock(dut):
+    # The second stop comes as park is released
+    plant_gains = gains(6.4e9)
+    bench = Bench(dut, Plant(plant_gains))
+    await bench.start(round(plant_gains.update_period_s * 1e12))
+    await bench.cycles(400)
+    first_stop_s, first_return_s = await bench.stop_and_return(LOSS_PERIODS)
+    while bench.rows[-1][8] or bench.times[-1] < first_return_s:
+        await bench.cycles(1)
+    assert not bench.rows[-1][3], "the RTL relocked before the second stop"
+    second_stop_s, second_return_s = await bench.stop_and_return(LOSS_PERIODS)
+    await bench.cycles(60)
+    assert bench.rows[-1][3] and bench.rows[-1][7] == 0xF, "the RTL did not relock"
+
+    controller = model_for(bench, Plant(plant_gains))
+    for stop_s, return_s in ((first_stop_s, first_return_s), (second_stop_s, second_return_s)):
+        controller.stop_input(stop_s)
+        controller.start_input(return_s)
+    compare(dut, bench, controller)
+
+
+@cocotb.test()
 async def duty_step_in_slow_gear(dut):
     plant_gains = gains(6.4e9)
     bench = Bench(dut, Plant(plant_gains))
