@@ -2,6 +2,7 @@
 # logicbench.py: builds and runs the controller's cocotb benches on Icarus
 # =============================================================================
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +12,12 @@ BUILD = ROOT / "build" / "logic"
 
 # Written by the reset bench: one line per unknown output bit seen
 UNKNOWNS = "reset_unknowns.txt"
+
+# The gate netlist of azuq_ctrl from Yosys, simulated on cells whose flops
+# change in random order
+NETLIST_TOP = "azuq_ctrl_netlist"
+NETLIST = "azuq_ctrl_netlist.v"
+SKEWED_CELLS = LOGIC / "skewed_cells.v"
 
 PRESET = {"PRESET_VALID": 1, "RESET_CODE_S": 6, "RESET_RANGE": 3}
 WRAPPER = {"PRESET_VALID": 1, "RESET_CODE_S": -4, "RESET_RANGE": 2, "RESET_TRIM_I": 1,
@@ -31,8 +38,25 @@ BENCHES = [
     ("model_match",   "test_model_match",   "azuq_ctrl",  {}),
     ("loops",         "test_loops",         "azuq_ctrl",  {}),
     ("gates",         "test_gates",         "azuq_ctrl",  {}),
+    ("netlist",       "test_netlist",       NETLIST_TOP,  {}),
     ("cosim_wrapper", "test_cosim_wrapper", "azuq_cosim", WRAPPER),
 ]
+
+
+def synthesise(build_dir):
+    """Flattened gate netlist of azuq_ctrl with its default parameters."""
+    build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    netlist = build_dir / NETLIST
+    netlist.unlink(missing_ok=True)
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    script = (f"read_slang {sources} --top azuq_ctrl; synth -top azuq_ctrl -flatten; dffunmap; "
+              f"rename azuq_ctrl {NETLIST_TOP}; write_verilog -noattr -noexpr {netlist}")
+    result = subprocess.run(["yosys", "-q", "-l", str(build_dir / "yosys.log"), "-p", script],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not netlist.exists():
+        raise RuntimeError(f"Yosys did not write {netlist}, see {build_dir / 'yosys.log'}")
+    return netlist
 
 
 class BenchResult:
@@ -55,6 +79,8 @@ def run(name, module, top, parameters, build_root=BUILD):
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if top == "azuq_cosim":
         sources.append(ROOT / "benches" / "cosim" / "azuq_cosim.sv")
+    if top == NETLIST_TOP:
+        sources = [synthesise(build_dir), SKEWED_CELLS]
     runner.build(
         sources=sources,
         hdl_toplevel=top,
