@@ -455,3 +455,36 @@ Lock never reached inside a comparator dead zone
    the holds and a too-low pair below them, and lock is taken in the
    middle of the holds. The walk turns 8 codes from its start on each
    side, so a stuck comparator still never locks.
+
+Codes moved with the gates open
+   A calibration request left ``en`` open through the whole calibration
+   when the gate-enable bit was set, and with it clear the first jump of
+   the codes came on the same update edge that cleared the sequencer's
+   gate, before ``en`` fell. A preset write never shut the gates at all,
+   so a jump of s from 14 to -62 after a calibration reached the pins
+   (Icarus, gates bench). A calibration start or a preset write now shuts
+   the gates whatever the enable bit says, holds every code for four
+   update cycles while the shut enables cross to the reference clock and
+   pass the retimer, and only then moves a code. Gates that have been shut
+   that long already, as during a calibration, need no wait.
+
+Gates reopened after two losses without lock
+   The sticky enable block cleared when the returned token equalled the
+   loss toggle, and the token moved only under lock, so a second loss
+   before relock brought the two back into agreement and the gates opened
+   as park was released (Icarus, 1.6 GHz output). A first repair that
+   toggled the token at each relock let a lock taken in the first two
+   update cycles after the return, before the update domain had seen the
+   second loss, clear the block. The token is now turned away from the
+   toggle at each loss and brought back only by lock seen low and then
+   high after it, and the block clears on a token that has differed since
+   the latest loss and now agrees. Park after a loss waits for a third
+   count change, so the update domain has taken every loss toggle before
+   another loss can be declared.
+
+Frequency count read four high
+   The Gray count was decoded from a binary counter ahead of its
+   synchroniser, so on the step from 01 to 10 it could pass through a third
+   value, and a captured glitch counted +5 for +1. On the gate netlist with
+   flops that change in random order the 100 MHz window read 155 to 164
+   for 128. The Gray count now has its own flip-flops.
