@@ -78,7 +78,7 @@ and the same start-up and relock figures as in the table.
 | Converter trim step at 3.2 GHz output | 0.286% | 0.354% | 0.250% | 0.3% budget | model bench, schematic |
 | Update divider division, I at 3.2 GHz | 32 | 32 | 32 | 32 | model bench, schematic |
 | Comparator offset, no mismatch | -0.25 mV | -0.25 mV | -0.25 mV | | model bench, schematic |
-| Controller cases failed, of cases run | 0 of 58 | no corner | no corner | 0, at least 6 | logic, Icarus |
+| Controller cases failed, of cases run | 0 of 76 | no corner | no corner | 0, at least 6 | logic, Icarus |
 | Outputs unknown after reset | 0 | no corner | no corner | 0 | logic, Icarus |
 
 The chain, monitor and model_check figures are from `signoff sim` runs of
@@ -161,7 +161,7 @@ The register block sits on the 100 MHz reference clock. Each register is
 
 | Address | Name | Fields |
 |---|---|---|
-| 0x00 | CONTROL | 0 calibrate (write 1 to restart calibration), 1 preset valid, 3:2 forced gear (1 fast, 2 slow), 4 gate enable, 11:8 settle cycles before each calibration decision, 15:12 enable mask of I, Q, Ib, Qb |
+| 0x00 | CONTROL | 0 calibrate (write 1 to restart calibration), 1 preset valid, 3:2 forced gear (1 fast, 2 slow), 4 gate enable (no effect while a calibration runs or a preset loads), 11:8 settle cycles before each calibration decision, 15:12 enable mask of I, Q, Ib, Qb |
 | 0x01 | PRESET_S | 6:0 adjuster value s, two's complement |
 | 0x02 | PRESET_RANGE | 1:0 starve range |
 | 0x03 | PRESET_TRIM | 15:0 trims of Qb, Ib, Q and I, four bits each |
@@ -169,6 +169,11 @@ The register block sits on the 100 MHz reference clock. Each register is
 | 0x05 | FREQUENCY | 8:0 update clocks counted over 128 reference cycles |
 | 0x06 | LIVE_CODE | 6:0 adjuster value s, 9:8 starve range |
 | 0x07 | LIVE_TRIM | 15:0 present trims, as PRESET_TRIM |
+
+A calibration request and a preset write first shut the gates, whatever
+CONTROL bit 4 says, and hold every code for four update cycles, so that the
+closed enables have passed the retimer before a code moves. The gates
+reopen on bit 4, or after lock when bit 4 is clear.
 
 Note that the monitor is read only in the slow gear of a locked loop, in
 one pair of each four-pair frame. Calibration, acquisition in the fast gear
