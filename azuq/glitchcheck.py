@@ -198,16 +198,20 @@ def transition_errors(rises, falls, slots, start, stop, opening):
     return errors
 
 
-def least_pulse(edges_by_phase, start, stop, period):
+def least_pulse(edges_by_phase, start, stop, period, by_end=False):
     """Shortest pulse starting in [start, stop) over all phases, as (fraction, time, phase).
 
-    edges_by_phase maps a phase name to its (rises, falls).
+    edges_by_phase maps a phase name to its (rises, falls). With by_end a
+    pulse belongs to the window holding its end, so a step at start claims
+    the pulse whose end it moves as well as the one whose start it moves.
+    The time returned is always the pulse's start.
     """
     best = (np.inf, np.nan, "")
     for phase, (rises, falls) in edges_by_phase.items():
         times, _ = _merge(rises, falls)
         widths = np.diff(times)
-        inside = np.flatnonzero((times[:-1] >= start) & (times[:-1] < stop))
+        held = times[1:] if by_end else times[:-1]
+        inside = np.flatnonzero((held >= start) & (held < stop))
         if len(inside) == 0:
             raise WaveformError(f"{phase}: no pulse starts in {start}..{stop}")
         index = inside[np.argmin(widths[inside])]

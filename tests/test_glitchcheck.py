@@ -295,3 +295,21 @@ def test_slot_errors_see_a_swallowed_pulse_made_up_elsewhere():
     window = [(-TI / 2 + 30 * PS, 8 * T - TI / 2 + 30 * PS, True)]
     assert edge_errors(rises, falls, reference(8) + 30 * PS, window) == 0
     assert slot_errors(rises, falls, slots(9), window) == 4
+
+
+def test_least_pulse_by_end_claims_the_pulse_a_step_ends():
+    # the shortened pulse starts before the window and ends inside it
+    edges = {"i": narrowed(0.30)}
+    fraction, moment, _ = least_pulse(edges, 1.2 * T, 6 * T, T)
+    assert fraction == pytest.approx(0.5, abs=1e-9)
+    fraction, moment, _ = least_pulse(edges, 1.2 * T, 6 * T, T, by_end=True)
+    assert fraction == pytest.approx(0.30, abs=1e-9)
+    assert moment == pytest.approx(T)
+
+
+@pytest.mark.parametrize("order", [("i", "qb"), ("qb", "i")])
+def test_least_pulse_by_end_either_order(order):
+    found = {"i": narrowed(0.45), "qb": narrowed(0.38)}
+    edges = {phase: found[phase] for phase in order}
+    fraction, _, phase = least_pulse(edges, 1.2 * T, 6 * T, T, by_end=True)
+    assert (phase, fraction) == ("qb", pytest.approx(0.38, abs=1e-9))
