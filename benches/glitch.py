@@ -50,7 +50,8 @@ READ_PERIODS = 3                # held at s = -31 and +31 to read the spacing
 # Each major carry is made on every eighth of the output period in each
 # direction: the d5 carry of both banks and the side change at s = 0. The
 # code moves between the three places while the gates are shut, as a
-# preset write does.
+# preset write does. Minor carries switch at most about half the bank
+# capacitance of a d5 carry and are not walked.
 START_CODE   = -31
 SWEEPS       = {"carry_p": (-32, -31), "side": (1, 0), "carry_n": (32, 31)}
 SIDE_CODE    = 0
