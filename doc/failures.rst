@@ -455,3 +455,29 @@ Lock never reached inside a comparator dead zone
    the holds and a too-low pair below them, and lock is taken in the
    middle of the holds. The walk turns 8 codes from its start on each
    side, so a stuck comparator still never locks.
+
+1.6 Output glitches
+-------------------
+
+Divider count lost at a d5 borrow at ss
+   With each major carry made on all eight phases of the output period,
+   the glitch bench at ss and 6.4 GHz input found I and Ib pulses of 19.35%
+   and 19.58% of the period, with two edge errors on every phase, at the
+   ckp bank's borrow from s = -32 to -31 launched 0.55 of a period after
+   the I rise (``signoff sim`` glitch run of 2026-12-23, schematic). The
+   other six phases of that borrow, every phase of the carry the other way
+   and both directions on the ckn bank gave 43.7% or more. A shorter run
+   of the same deck with the divider and adjuster nodes saved, and the
+   borrow launched 0.12 of a period after the I rise, failed the same way
+   and shows the cause. The borrow turns bits
+   0 to 4 on at once, and each capacitor, grounded while its switch was
+   off, shares its charge with the starved node when the switch closes. The
+   node's rise is delayed, so the ckp falling edge came 14 ps late, the ckp
+   and ckn high windows overlapped by 19 ps against 5 ps before, and both
+   latches were transparent together. Q fell and rose again within 24 ps,
+   I made one extra toggle, and the divider continued in the opposite
+   phase. The code is meant never to move the falling edge, and
+   at tt and ff the same borrow leaves 45.7% and more. Not fixed. Holding
+   each idle capacitor at the level it takes when connected (vdd rather
+   than ground), or launching the code at a phase fixed against ckp, are
+   the routes left, and neither has been tried.
