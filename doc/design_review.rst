@@ -107,9 +107,12 @@ The table lists the findings of the first reading, R1 to R10.
      - Make-before-break bank drivers with slow turn-off ramps (but see
        case S2 below).
      - ``bank_carry`` bench (see S2). The ``glitch`` bench steps every
-       adjacent code of range 3 both ways at 6.4 GHz input and finds no
-       pulse under 40%, least 45.27% at ss after the 31 to 32 carry
-       (``signoff sim`` runs of 2026-12-23, schematic).
+       adjacent code of range 3 both ways at 6.4 GHz input. At ss, with
+       each major carry made on all eight phases, it finds 8 pulses under
+       40% (least 19.35%) and 8 edge errors at the ckp bank's d5 borrow
+       from s = -32 to -31, so row 4 is not met at ss (listed); at tt and
+       ff it finds no pulse under 40% (``signoff sim`` runs of
+       2026-12-23, schematic).
    * - R10
      - If the decision is registered an edge late, a pair takes three cycles
        and lock from 4 LSB needs 21 cycles.
@@ -361,10 +364,13 @@ Icarus, run on 2026-12-22.
        a phase fixed against ckp and ckn, are the routes left.
      - ``bank_carry`` bench, row ``review_bank_carry``, listed. At 6.4 GHz
        input, where calibration takes range 3, the ``glitch`` bench gives
-       least pulses of 45.82%, 45.27% and 46.52% at tt, ss and ff at the
-       d5 carries, each carry made at one clock phase (runs of
-       2026-12-23). The 40.1% estimate above is for range 0 at 3.2 GHz
-       input, which calibration does not pick there.
+       least pulses of 45.82% and 46.52% at tt and ff at the d5 carries,
+       each carry made at one clock phase. At ss, with each major carry
+       made on all eight phases, it gives 8 pulses under 40% (least
+       19.35%) and 8 edge errors at the ckp bank's d5 borrow from
+       s = -32 to -31, so row 4 is not met at ss (runs of 2026-12-23).
+       The 40.1% estimate above is for range 0 at 3.2 GHz input, which
+       calibration does not pick there.
    * - L11
      - A select change connects a 50 kohm ladder tap to about 37 fF still
        holding the last average, so about 11% of the step remains at the

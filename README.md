@@ -63,7 +63,7 @@ and the same start-up and relock figures as in the table.
 | Adjuster reversals over the code, both band ends | 0 | 1 | 4 | 0 (not met, listed) | chain, schematic |
 | Spacing error at the pins after trim, 6 mismatch seeds, 6.4 GHz input (before trim) | no figure, a seed stops the clock | 3.256 ps (4.801 ps) | no figure, a seed stops the clock | 2.5 ps (not met, listed) | quadrature, schematic |
 | Duty error at the pins after trim, same seeds (before trim) | no figure | 1.710% (3.594%) | no figure | 1.5% (not met, listed) | quadrature, schematic |
-| Pulses under 40% and missing or extra edges, every code step of range 3 both ways, every trim step, enables across the phase cycle, 3.2 GHz output (least pulse) | 0, 0 (45.82%) | 0, 0 (45.27%) | 0, 0 (46.52%) | 0, 0 | glitch, schematic |
+| Pulses under 40% and missing or extra edges, every code step of range 3 both ways, every trim step, enables across the phase cycle, 3.2 GHz output (least pulse) | 0, 0 (45.82%) | 8, 8 (19.35%) at the ckp bank's d5 borrow from s = -32 to -31: not met | 0, 0 (46.52%) | 0, 0 (not met at ss, listed) | glitch, schematic |
 | Comparator offset under mismatch, mean plus three sigma | 2.45 mV (5 seeds) | 2.43 mV | 2.42 mV (5 seeds) | | quadrature, schematic |
 | Monitor false and missed flags over 6 mismatch seeds | 0, 0 | 3, 5 | 0, 0 | 0, 0 (not met at ss, listed) | monitor, schematic |
 | Least input margin at the comparator over 6 seeds, mismatch statistic | 0.729 ps | -0.602 ps | 0.697 ps | | monitor, schematic |
@@ -89,7 +89,7 @@ clocked tail and a self-timed reset. The model figures at ss and ff, the
 update divider division and the comparator offset come from the fits of
 the model_check runs of 2026-12-22 with that comparator, which are the
 model bench's own (3.91 us and 194 ns at ss, 3.91 us and 200 ns at ff).
-The glitch figures come from `signoff sim` glitch runs of 2026-12-23, one transient a corner at 6.4 GHz input with each code carry made at one clock phase. The quadrature figures come from `signoff sim` quadrature runs of 2026-12-22 over six mismatch seeds with the same comparator, at 6.4 GHz input with 10 fF on each pin. Their trims come from an emulated calibration, not from the controller: a Python search of the adjuster code and duty trims reads the transistor averages of each seed and takes the comparator's threshold from a separate run of that seed's comparator. The model_check settling figures come from the same runs as the model figures. With the
+The glitch figures at tt and ff come from `signoff sim` glitch runs of 2026-12-23, one transient a corner at 6.4 GHz input with each code carry made at one clock phase. The ss figures come from the `signoff sim` glitch run of 2026-12-23 at ss and 6.4 GHz input with each major carry made on all eight phases of the output period: at the ckp bank's borrow from s = -32 to -31 the divider loses its count (design failures, section 1.6). The quadrature figures come from `signoff sim` quadrature runs of 2026-12-22 over six mismatch seeds with the same comparator, at 6.4 GHz input with 10 fF on each pin. Their trims come from an emulated calibration, not from the controller: a Python search of the adjuster code and duty trims reads the transistor averages of each seed and takes the comparator's threshold from a separate run of that seed's comparator. The model_check settling figures come from the same runs as the model figures. With the
 comparator before it, the settling error at tt was 13.04%. The model_check settling run has the clock chain
 behavioural and fitted at the corner, the detector and comparator on
 transistors and the logic co-simulated; the comparison with a whole-transistor
