@@ -365,10 +365,11 @@ Icarus, run on 2026-12-22.
      - ``bank_carry`` bench, row ``review_bank_carry``, listed. At 6.4 GHz
        input, where calibration takes range 3, the ``glitch`` bench gives
        least pulses of 45.82% and 46.52% at tt and ff at the d5 carries,
-       each carry made at one clock phase. At ss, with each major carry
-       made on all eight phases, it gives 8 pulses under 40% (least
-       19.35%) and 8 edge errors at the ckp bank's d5 borrow from
-       s = -32 to -31, so row 4 is not met at ss (runs of 2026-12-23).
+       each carry made at one clock phase (runs of 2026-12-23). At ss,
+       with each major carry made on all eight phases, it gives 8 pulses
+       under 40% (least 19.35%) and 8 edge errors at the ckp bank's d5
+       borrow from s = -32 to -31, so row 4 is not met at ss (run of
+       2026-12-23).
        The 40.1% estimate above is for range 0 at 3.2 GHz input, which
        calibration does not pick there.
    * - L11
